@@ -1,0 +1,43 @@
+# ---------------------------------------------------------------
+# test_ngspice.py   parsing of ngspice output
+# ---------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from thurs.ngspice import check_log, read_values
+from thurs.residue import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_reads_meas_lines():
+    text = (CASES / "meas_output.txt").read_text()
+    values = read_values(text, ["hres2", "hdh2", "hpower"])
+    assert values["hres2"] == pytest.approx(-0.2417351)
+    assert values["hdh2"] == pytest.approx(1.2)
+    assert values["hpower"] == pytest.approx(-2.41e-3)
+
+
+def test_missing_value_fails():
+    text = (CASES / "meas_output.txt").read_text()
+    with pytest.raises(MeasurementError):
+        read_values(text, ["hres2", "hres3"])
+
+
+def test_garbled_value_fails():
+    text = (CASES / "meas_garbled.txt").read_text()
+    with pytest.raises(MeasurementError):
+        read_values(text, ["hres2"])
+
+
+def test_failed_measure_is_reported():
+    text = (CASES / "meas_failed.txt").read_text()
+    with pytest.raises(MeasurementError):
+        check_log(text)
+    with pytest.raises(MeasurementError):
+        read_values(text, ["hres3"])
+
+
+def test_clean_log_passes():
+    check_log((CASES / "meas_output.txt").read_text())

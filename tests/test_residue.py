@@ -1,0 +1,112 @@
+# ---------------------------------------------------------------
+# test_residue.py   known answers for the residue figures
+# ---------------------------------------------------------------
+import numpy as np
+import pytest
+
+from thurs.residue import (LSB_V, MeasurementError, PathFit, Sample, decision_from_bits,
+                           fit_path, pick_code, residue_errors, stage_figures)
+
+LEVELS = np.linspace(-0.375, 0.375, 16)
+
+
+def ideal_decision(vin):
+    return 1 if vin > 0.1 else (-1 if vin < -0.1 else 0)
+
+
+def path_samples(path, gain=2.0, dac=0.4, offset=0.0, levels=LEVELS):
+    return [Sample(path, v, ideal_decision(v), gain * v - dac * ideal_decision(v) + offset)
+            for v in levels]
+
+
+# Fits
+def test_fit_recovers_gain_dac_and_offset():
+    fit = fit_path(path_samples("a", gain=2.004, dac=0.401, offset=0.0012))
+    assert fit.gain == pytest.approx(2.004, abs=1e-9)
+    assert fit.dac_step_v == pytest.approx(0.401, abs=1e-9)
+    assert fit.offset_v == pytest.approx(0.0012, abs=1e-9)
+    assert fit.gain_error_pct == pytest.approx(0.2, abs=1e-6)
+    assert fit.input_offset_mv == pytest.approx(1.2 / 2.004, abs=1e-6)
+
+
+def test_gain_error_sign_follows_gain():
+    assert fit_path(path_samples("a", gain=1.99)).gain_error_pct == pytest.approx(-0.5)
+
+
+def test_stage_figures_known_answer():
+    samples = path_samples("a", gain=2.002, offset=0.0004) + path_samples("b", gain=1.998, offset=-0.0002)
+    figures, _ = stage_figures(samples)
+    assert figures["gain_error_pct"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["gain_mismatch_pct"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["offset_difference_mv"] == pytest.approx(0.4 / 2.002 + 0.2 / 1.998, abs=1e-6)
+
+
+@pytest.mark.parametrize("first,second", [(2.003, 2.0005), (2.0005, 2.003)])
+def test_worst_gain_error_either_order(first, second):
+    figures, _ = stage_figures(path_samples("a", gain=first) + path_samples("b", gain=second))
+    assert figures["gain_error_pct"] == pytest.approx(0.15, abs=1e-6)
+
+
+@pytest.mark.parametrize("bad_path", ["a", "b"])
+def test_worst_residue_error_either_path(bad_path):
+    samples = path_samples("a") + path_samples("b")
+    index = [i for i, s in enumerate(samples) if s.path == bad_path][5]
+    samples[index].residue += 2 * LSB_V
+    figures, _ = stage_figures(samples)
+    # one of 16 errors is 2 LSB at the output; the path mean shifts by 1/16 of it
+    assert figures["residue_error_lsb"] == pytest.approx(1.0 * 15 / 16, abs=1e-9)
+
+
+def test_residue_error_ignores_offset_but_not_gain():
+    assert np.max(np.abs(residue_errors(path_samples("a", offset=0.01)))) == pytest.approx(0, abs=1e-12)
+    assert np.max(np.abs(residue_errors(path_samples("a", gain=2.01)))) > 1e-3
+
+
+def test_residue_error_uses_the_decision_taken():
+    # redundancy: a late decision at 0.12 V (D = 0) gives residue 0.24 V and no error
+    samples = path_samples("a")
+    samples.append(Sample("a", 0.12, 0, 0.24))
+    assert np.max(np.abs(residue_errors(samples))) == pytest.approx(0, abs=1e-12)
+
+
+# Decisions
+def test_decision_bits():
+    assert decision_from_bits(True, False) == 1
+    assert decision_from_bits(False, True) == -1
+    assert decision_from_bits(False, False) == 0
+    with pytest.raises(MeasurementError):
+        decision_from_bits(True, True)
+
+
+# Trim pick
+def test_pick_code_direction():
+    assert pick_code(PathFit(2.0012, 0.4, 0.0), 0.03) == 66
+    assert pick_code(PathFit(1.9988, 0.4, 0.0), 0.03) == 62
+    assert pick_code(PathFit(2.0, 0.4, 0.0), 0.03) == 64
+
+
+def test_pick_code_clamps():
+    assert pick_code(PathFit(2.2, 0.4, 0.0), 0.03) == 127
+    assert pick_code(PathFit(1.8, 0.4, 0.0), 0.03) == 0
+    with pytest.raises(MeasurementError):
+        pick_code(PathFit(2.0, 0.4, 0.0), 0.0)
+
+
+# Bad input
+def test_missing_path_fails():
+    with pytest.raises(MeasurementError):
+        stage_figures(path_samples("a"))
+
+
+def test_non_finite_sample_fails():
+    samples = path_samples("a")
+    samples[3].residue = float("nan")
+    with pytest.raises(MeasurementError):
+        fit_path(samples)
+
+
+def test_empty_and_degenerate_inputs_fail():
+    with pytest.raises(MeasurementError):
+        fit_path([])
+    with pytest.raises(MeasurementError):
+        fit_path([Sample("a", 0.2, 1, 0.0)] * 5)
