@@ -4,6 +4,7 @@ THURS residue settling with one stretched amplification phase
 * ---------------------------------------------------------------
 .include $ROOT/circuit/thurs_stage.spice
 .include $ROOT/benches/stage_fixture.spice
+.include $ROOT/benches/stage_trim.spice
 
 * Code 64 on both paths
 .param ta0=0 ta1=0 ta2=0 ta3=0 ta4=0 ta5=0 ta6=1

@@ -77,6 +77,7 @@ def write_deck(folder, plan, stop_ns):
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'circuit' / 'thurs_stage.spice'}",
         f".include {ROOT / 'benches' / 'stage_fixture.spice'}",
+        f".include {ROOT / 'benches' / 'stage_trim.spice'}",
         f".param {trims}",
         f"vdiff vdiff 0 pwl({differential})",
         "venable clk_enable 0 1",

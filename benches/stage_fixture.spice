@@ -1,6 +1,7 @@
 * ---------------------------------------------------------------
 * stage_fixture.spice   sources and next-stage load around the stage
 * ---------------------------------------------------------------
+
 * ---------------------------------------------------------------
 * Supplies and references
 * ---------------------------------------------------------------
@@ -31,33 +32,18 @@ vrst      rst_s    0        pwl(0 0 30n 0 30.05n {vdd})
 rrst      rst_s    rst_n    50
 
 * ---------------------------------------------------------------
-* Trim codes
-* ---------------------------------------------------------------
-vta0 trima0 0 {ta0*vdd}
-vta1 trima1 0 {ta1*vdd}
-vta2 trima2 0 {ta2*vdd}
-vta3 trima3 0 {ta3*vdd}
-vta4 trima4 0 {ta4*vdd}
-vta5 trima5 0 {ta5*vdd}
-vta6 trima6 0 {ta6*vdd}
-vtb0 trimb0 0 {tb0*vdd}
-vtb1 trimb1 0 {tb1*vdd}
-vtb2 trimb2 0 {tb2*vdd}
-vtb3 trimb3 0 {tb3*vdd}
-vtb4 trimb4 0 {tb4*vdd}
-vtb5 trimb5 0 {tb5*vdd}
-vtb6 trimb6 0 {tb6*vdd}
-
-* ---------------------------------------------------------------
 * Stage and next-stage load
 * ---------------------------------------------------------------
 xdut avdd 0 dvdd 0 vinp vinn voutp voutn vrefp vrefn vcm clk rst_n
 +    trima0 trima1 trima2 trima3 trima4 trima5 trima6
 +    trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trimb6 dh dl pha thurs_stage
 
-* Next stage sampling switch and its 0.5 pF per side
-xnextp voutp dvdd nextp 0 sg13_lv_nmos w=10u l=0.13u ad=3p as=3p pd=20.6u ps=20.6u
-xnextn voutn dvdd nextn 0 sg13_lv_nmos w=10u l=0.13u ad=3p as=3p pd=20.6u ps=20.6u
+* Next stage sampling switch and its 0.5 pF per side. The next stage bootstraps
+* its switch, so its gate sits one supply above the sampled level.
+xnextp voutp gnextp nextp 0 sg13_lv_nmos w=10u l=0.13u ad=3p as=3p pd=20.6u ps=20.6u
+xnextn voutn gnextn nextn 0 sg13_lv_nmos w=10u l=0.13u ad=3p as=3p pd=20.6u ps=20.6u
+bgnextp gnextp 0 v = v(nextp) + {vdd}
+bgnextn gnextn 0 v = v(nextn) + {vdd}
 xcnextp nextp 0 cap_cmim w=18u l=18u
 xcnextn nextn 0 cap_cmim w=18u l=18u
 

@@ -1,0 +1,87 @@
+THURS decisions and feedback gap under hard level sequences
+* ---------------------------------------------------------------
+* sequence.sp   decision, input kick and open-loop gap
+* ---------------------------------------------------------------
+.include $ROOT/circuit/thurs_stage.spice
+.include $ROOT/benches/stage_fixture.spice
+.include $ROOT/benches/stage_trim.spice
+
+.param ta0=0 ta1=0 ta2=0 ta3=0 ta4=0 ta5=0 ta6=1
+.param tb0=0 tb1=0 tb2=0 tb3=0 tb4=0 tb5=0 tb6=1
+venable clk_enable 0 1
+
+* ---------------------------------------------------------------
+* Full-scale samples followed by samples 30 mV beside a threshold
+* ---------------------------------------------------------------
+* sample n is taken at 37.5 ns + 25 ns * n; levels change 3 ns after the previous edge
+vdiff vdiff 0 pwl(
++ 0n 0       65.5n 0       66.5n -0.37   90.5n -0.37
++ 91.5n 0.13     115.5n 0.13    116.5n 0.37    140.5n 0.37
++ 141.5n -0.13   165.5n -0.13   166.5n -0.37   190.5n -0.37
++ 191.5n 0.07    215.5n 0.07    216.5n 0.37    240.5n 0.37
++ 241.5n -0.07   265.5n -0.07   266.5n -0.37   290.5n -0.37
++ 291.5n 0.13    315.5n 0.13    316.5n 0.37    340.5n 0.37
++ 341.5n -0.13 )
+
+.tran 20p 390n
+.save v(vinp) v(vinn) v(vdiff) v(voutp) v(voutn) v(dh) v(dl) v(xdut.ama) v(xdut.amb)
+
+.control
+set num_threads=1
+run
+let vin = v(vinp) - v(vinn)
+let kick = abs(vin - v(vdiff))
+let vres = v(voutp) - v(voutn)
+let expected = vector(12)
+compose expected values -1 1 1 -1 -1 0 1 0 -1 1 1 -1
+
+* ---------------------------------------------------------------
+* Per sample: decision, input kick, feedback gap
+* ---------------------------------------------------------------
+let errors = 0
+let kick_worst = 0
+let gap_worst = 0
+let swing_worst = 0
+let n = 0
+while n < 12
+  let edge = 37.5e-9 + 25e-9 * (n + 2)
+  let middle = edge + 12.5e-9
+  let window = edge + 1.5e-9
+  meas tran dhv find v(dh) at=$&middle
+  meas tran dlv find v(dl) at=$&middle
+  let decision = (dhv > 0.6) - (dlv > 0.6)
+  if decision ne expected[n]
+    let errors = errors + 1
+  end
+  meas tran kickmax max kick from=$&edge to=$&window
+  if kickmax > kick_worst
+    let kick_worst = kickmax
+  end
+  if n % 2 eq 0
+    meas tran gapstart when v(xdut.amb)=0.6 fall=last to=$&window
+    meas tran gapend when v(xdut.ama)=0.6 rise=last to=$&window
+  else
+    meas tran gapstart when v(xdut.ama)=0.6 fall=last to=$&window
+    meas tran gapend when v(xdut.amb)=0.6 rise=last to=$&window
+  end
+  let gap = gapend - gapstart
+  if gap > gap_worst
+    let gap_worst = gap
+  end
+  meas tran swingmax max vres from=$&gapstart to=$&gapend
+  meas tran swingmin min vres from=$&gapstart to=$&gapend
+  if swingmax - swingmin > swing_worst
+    let swing_worst = swingmax - swingmin
+  end
+  let n = n + 1
+end
+
+let input_kick_mv = kick_worst * 1e3
+let open_loop_ns = gap_worst * 1e9
+let open_loop_excursion_mv = swing_worst * 1e3
+echo "decision_errors = $&errors"
+echo "input_kick_mv = $&input_kick_mv"
+echo "open_loop_ns = $&open_loop_ns"
+echo "open_loop_excursion_mv = $&open_loop_excursion_mv"
+.endc
+.end
