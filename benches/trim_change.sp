@@ -1,0 +1,74 @@
+THURS residue disturbance from a trim change in each phase
+* ---------------------------------------------------------------
+* trim_change.sp   trim MSB change while amplifying or sampling
+* ---------------------------------------------------------------
+.include $ROOT/circuit/thurs_stage.spice
+.include $ROOT/benches/stage_fixture.spice
+
+venable clk_enable 0 1
+vdiff   vdiff 0 0.3
+
+* ---------------------------------------------------------------
+* Trim codes: B at 64, A from 64 to 0 at tchange
+* ---------------------------------------------------------------
+* Edge 6 (187.5 ns) starts A's amplification, edge 7 its sampling, edge 8 the next amplification
+.param tchange=1 afinal=0
+vta0 trima0 0 0
+vta1 trima1 0 0
+vta2 trima2 0 0
+vta3 trima3 0 0
+vta4 trima4 0 0
+vta5 trima5 0 0
+vta6 trima6 0 pwl(0 {vdd} {tchange} {vdd} {tchange+50p} {afinal*vdd})
+vtb0 trimb0 0 0
+vtb1 trimb1 0 0
+vtb2 trimb2 0 0
+vtb3 trimb3 0 0
+vtb4 trimb4 0 0
+vtb5 trimb5 0 0
+vtb6 trimb6 0 {vdd}
+
+.tran 20p 240n
+.save v(voutp) v(voutn)
+
+.control
+set num_threads=1
+
+* no change
+alterparam afinal=1
+reset
+run
+let vres = v(voutp) - v(voutn)
+meas tran base6 find vres at=212.4n
+meas tran base8 find vres at=262.4n
+
+* change in the middle of A's amplification
+alterparam afinal=0
+alterparam tchange=197.5n
+reset
+run
+let vres = v(voutp) - v(voutn)
+meas tran amp6 find vres at=212.4n
+
+* change in the middle of A's sampling
+alterparam tchange=222.5n
+reset
+run
+let vres = v(voutp) - v(voutn)
+meas tran samp8 find vres at=262.4n
+
+* code 0 throughout, the reference for the sampling case
+alterparam tchange=1n
+reset
+run
+let vres = v(voutp) - v(voutn)
+meas tran static8 find vres at=262.4n
+
+let trim_glitch_amplifying_mv = abs(amp6 - base6) * 1e3
+let trim_glitch_sampling_mv = abs(samp8 - static8) * 1e3
+let trim_code_effect_mv = abs(static8 - base8) * 1e3
+echo "trim_glitch_amplifying_mv = $&trim_glitch_amplifying_mv"
+echo "trim_glitch_sampling_mv = $&trim_glitch_sampling_mv"
+echo "trim_code_effect_mv = $&trim_code_effect_mv"
+.endc
+.end
