@@ -37,7 +37,9 @@ xtrimbn cfbn sbn shn bpb trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trimb6 vcmi a
 * ---------------------------------------------------------------
 * Amplifier, common-mode feedback and bias
 * ---------------------------------------------------------------
-@OTA_INSTANCES@
+xota    sump sumn voutp voutn ama ama_b amb amb_b vbp vbpc vbn vbnc vcmp avdd avss thurs_ota
+xcmfb   voutp voutn vcm vbn vcmp ama ama_b amb amb_b avdd avss thurs_cmfb
+xbias   vcmi vbp vbpc vbn vbnc avdd avss thurs_bias
 
 * ---------------------------------------------------------------
 * Estimated wire loads

@@ -1,0 +1,194 @@
+trim array: added CF against code, and closed-loop gain at codes 0, 64, 127
+* ---------------------------------------------------------------
+* trim.sp   CF trim arrays measured in the amplifying connection
+* ---------------------------------------------------------------
+
+.param code = 64
+.param acf  = 1
+.param acs  = 0
+.param bit0 = {floor(code/1)  - 2*floor(code/2)}
+.param bit1 = {floor(code/2)  - 2*floor(code/4)}
+.param bit2 = {floor(code/4)  - 2*floor(code/8)}
+.param bit3 = {floor(code/8)  - 2*floor(code/16)}
+.param bit4 = {floor(code/16) - 2*floor(code/32)}
+.param bit5 = {floor(code/32) - 2*floor(code/64)}
+.param bit6 = {floor(code/64) - 2*floor(code/128)}
+
+* ---------------------------------------------------------------
+* supplies, references and trim code
+* ---------------------------------------------------------------
+
+vavdd  avdd  0 {vdd}
+vdvdd  dvdd  0 {vdd}
+vvcmi  vcmi  0 0.4
+vinp   vinp  0 0.6
+vinn   vinn  0 0.6
+vhi    hi    0 {vdd}
+vlo    lo    0 0
+
+* AC sources on the references measure CS, those on the CF outer plates measure CF
+vrefpa vrefpa 0 dc 0.8 ac {acs}
+vrefna vrefna 0 dc 0.4 ac {acs}
+vrefpb vrefpb 0 dc 0.8 ac {acs}
+vrefnb vrefnb 0 dc 0.4 ac {acs}
+
+vt0 t0 0 {vdd*bit0}
+vt1 t1 0 {vdd*bit1}
+vt2 t2 0 {vdd*bit2}
+vt3 t3 0 {vdd*bit3}
+vt4 t4 0 {vdd*bit4}
+vt5 t5 0 {vdd*bit5}
+vt6 t6 0 {vdd*bit6}
+
+* ---------------------------------------------------------------
+* path A amplifying, decision +1, B sampling
+* ---------------------------------------------------------------
+
+* The summing nodes are held by ammeters at vcmi, standing in for the OTA inputs.
+* The CF outer plates are driven directly, the flip switches tie them to the outputs.
+vsumpa a_sump 0 dc 0.4
+vsumna a_sumn 0 dc 0.4
+vcfap  a_cfap 0 dc 0.6 ac {acf}
+vcfan  a_cfan 0 dc 0.6 ac {acf}
+voutpa a_voutp 0 0.6
+voutna a_voutn 0 0.6
+
+xa vinp vinn a_sump a_sumn a_voutp a_voutn vrefpa vrefna vcmi
++ a_shp a_shn a_sap a_san a_sbp a_sbn a_cfap a_cfan a_cfbp a_cfbn
++ hi lo hi lo hi hi lo hi lo lo hi
++ lo lo hi hi lo lo hi hi
++ hi hi hi hi lo lo lo lo avdd 0
++ thurs_mdac
+
+xtaap a_cfap a_sap a_shp lo t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
+xtaan a_cfan a_san a_shn lo t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
+xtabp a_cfbp a_sbp a_shp hi t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
+xtabn a_cfbn a_sbn a_shn hi t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
+
+* ---------------------------------------------------------------
+* path B amplifying, decision +1, A sampling
+* ---------------------------------------------------------------
+
+vsumpb b_sump 0 dc 0.4
+vsumnb b_sumn 0 dc 0.4
+vcfbp  b_cfbp 0 dc 0.6 ac {acf}
+vcfbn  b_cfbn 0 dc 0.6 ac {acf}
+voutpb b_voutp 0 0.6
+voutnb b_voutn 0 0.6
+
+xb vinp vinn b_sump b_sumn b_voutp b_voutn vrefpb vrefnb vcmi
++ b_shp b_shn b_sap b_san b_sbp b_sbn b_cfap b_cfan b_cfbp b_cfbn
++ hi hi lo hi lo lo hi lo hi hi lo
++ hi hi hi hi lo lo lo lo
++ lo lo hi hi lo lo hi hi avdd 0
++ thurs_mdac
+
+xtbap b_cfap b_sap b_shp hi t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
+xtban b_cfan b_san b_shn hi t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
+xtbbp b_cfbp b_sbp b_shp lo t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
+xtbbn b_cfbn b_sbn b_shn lo t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
+
+* ---------------------------------------------------------------
+* code sweep
+* ---------------------------------------------------------------
+
+* The outputs are the imaginary parts of the summing-node currents at 1 MHz,
+* where the switch resistances and junction leakage are negligible.
+* A 1 Gohm shunt on every node gives the floating bootstrap and bridge nodes a
+* quick DC solution and moves the 1 MHz capacitances by under 1e-7.
+.option rshunt=1e9
+
+.control
+set num_threads=1
+let w = 2*pi*1e6
+
+* CS of each path and side
+alterparam acf = 0
+alterparam acs = 1
+reset
+ac lin 1 1e6 1e6
+setplot const
+let cs_ap = abs(imag(ac1.i(vsumpa)))/w
+let cs_an = abs(imag(ac1.i(vsumna)))/w
+let cs_bp = abs(imag(ac1.i(vsumpb)))/w
+let cs_bn = abs(imag(ac1.i(vsumnb)))/w
+destroy all
+
+* CF with trim for every code
+alterparam acf = 1
+alterparam acs = 0
+let cf_ap = vector(128)
+let cf_an = vector(128)
+let cf_bp = vector(128)
+let cf_bn = vector(128)
+let k = 0
+while k < 128
+  alterparam code = $&k
+  reset
+  ac lin 1 1e6 1e6
+  let y_ap = abs(imag(i(vsumpa)))/const.w
+  let y_an = abs(imag(i(vsumna)))/const.w
+  let y_bp = abs(imag(i(vsumpb)))/const.w
+  let y_bn = abs(imag(i(vsumnb)))/const.w
+  let const.cf_ap[k] = y_ap
+  let const.cf_an[k] = y_an
+  let const.cf_bp[k] = y_bp
+  let const.cf_bn[k] = y_bn
+  setplot const
+  destroy all
+  let k = k + 1
+end
+
+* gains and steps
+let g_ap = 1 + cs_ap/cf_ap
+let g_an = 1 + cs_an/cf_an
+let g_bp = 1 + cs_bp/cf_bp
+let g_bn = 1 + cs_bn/cf_bn
+let g_avg = (g_ap + g_an + g_bp + g_bn)/4
+let cf_ap_ff = cf_ap*1e15
+let cf_bp_ff = cf_bp*1e15
+set width=160
+print cf_ap_ff cf_bp_ff g_ap g_an g_bp g_bn > trim_gain.txt
+
+let st_ap = vecmax(abs(g_ap[1,127] - g_ap[0,126]))
+let st_an = vecmax(abs(g_an[1,127] - g_an[0,126]))
+let st_bp = vecmax(abs(g_bp[1,127] - g_bp[0,126]))
+let st_bn = vecmax(abs(g_bn[1,127] - g_bn[0,126]))
+let step_pct = 100*max(max(st_ap, st_an), max(st_bp, st_bn))/2
+let rise_ap = vecmax(g_ap[1,127] - g_ap[0,126])
+let rise_an = vecmax(g_an[1,127] - g_an[0,126])
+let rise_bp = vecmax(g_bp[1,127] - g_bp[0,126])
+let rise_bn = vecmax(g_bn[1,127] - g_bn[0,126])
+let monotonic = (max(max(rise_ap, rise_an), max(rise_bp, rise_bn)) lt 0)
+
+let up_pct   = 100*(g_avg[0] - g_avg[64])/g_avg[64]
+let down_pct = 100*(g_avg[64] - g_avg[127])/g_avg[64]
+let range_pct = min(up_pct, down_pct)
+let step_nominal_pct = 100*(g_avg[0] - g_avg[127])/127/2
+let gain_code0   = g_avg[0]
+let gain_code64  = g_avg[64]
+let gain_code127 = g_avg[127]
+let e64 = abs(vector(4))
+let e64[0] = abs(g_ap[64] - 2)
+let e64[1] = abs(g_an[64] - 2)
+let e64[2] = abs(g_bp[64] - 2)
+let e64[3] = abs(g_bn[64] - 2)
+let gain64_error_pct = 100*vecmax(e64)/2
+let cs_ff = cs_ap*1e15
+let cf64_ff = cf_ap[64]*1e15
+let trim_span_ff = (cf_ap[127] - cf_ap[0])*1e15
+
+echo "range_pct = $&range_pct"
+echo "step_pct = $&step_pct"
+echo "step_nominal_pct = $&step_nominal_pct"
+echo "monotonic = $&monotonic"
+echo "gain_code0 = $&gain_code0"
+echo "gain_code64 = $&gain_code64"
+echo "gain_code127 = $&gain_code127"
+echo "gain64_error_pct = $&gain64_error_pct"
+echo "cs_ff = $&cs_ff"
+echo "cf64_ff = $&cf64_ff"
+echo "trim_span_ff = $&trim_span_ff"
+.endc
+
+.end

@@ -1,0 +1,15 @@
+# thurs_subdac
+
+## Enable racing the decision flops
+The first cut used an enable latch and one inverter in front of NOR gates, with
+each u taken from an inverter on a d. The enable reached the decode only 15 ps
+after the slower flop output, and the last gate switched 0.57 ns after dck at tt.
+
+## Fix
+The decode is now one gate deep: a nand2_2 for each u and a nor2_2 for each d, fed
+by both outputs of the enable latch, and the decision flops are dfrbp_2. The
+enable of the NAND gates comes 30 ps to 90 ps after the last flop output. The
+disable of the NOR gates falls within about 10 ps of it, and the largest glitch on
+a gate that stays off is under 1% of the supply at every corner, which the bench
+prints. The delay is 0.46 ns at tt but 0.64 ns at ss_cold and ss_hot, above the
+0.6 ns target. A stage of extra margin on the disable would cost about 50 ps more.
