@@ -4,11 +4,12 @@ THURS decisions and feedback gap under hard level sequences
 * ---------------------------------------------------------------
 .include $ROOT/circuit/thurs_stage.spice
 .include $ROOT/benches/stage_fixture.spice
+.include $ROOT/benches/stage_start.spice
 .include $ROOT/benches/stage_trim.spice
 
 .param ta0=0 ta1=0 ta2=0 ta3=0 ta4=0 ta5=0 ta6=1
 .param tb0=0 tb1=0 tb2=0 tb3=0 tb4=0 tb5=0 tb6=1
-venable clk_enable 0 1
+vclk    clk_s 0 pulse(0 {vdd} 12.5n 50p 50p 12.45n 25n)
 
 * ---------------------------------------------------------------
 * Full-scale samples followed by samples 30 mV beside a threshold
@@ -23,7 +24,7 @@ vdiff vdiff 0 pwl(
 + 291.5n 0.13    315.5n 0.13    316.5n 0.37    340.5n 0.37
 + 341.5n -0.13 )
 
-.tran 20p 390n
+.tran 20p 390n uic
 .save v(vinp) v(vinn) v(vdiff) v(voutp) v(voutn) v(dh) v(dl) v(xdut.ama) v(xdut.amb)
 
 .control
@@ -49,12 +50,12 @@ while n < 12
   let window = edge + 1.5e-9
   meas tran dhv find v(dh) at=$&middle
   meas tran dlv find v(dl) at=$&middle
-  let decision = (dhv > 0.6) - (dlv > 0.6)
+  let decision = (dhv gt 0.6) - (dlv gt 0.6)
   if decision ne expected[n]
     let errors = errors + 1
   end
   meas tran kickmax max kick from=$&edge to=$&window
-  if kickmax > kick_worst
+  if kickmax gt kick_worst
     let kick_worst = kickmax
   end
   if n % 2 eq 0
@@ -65,12 +66,12 @@ while n < 12
     meas tran gapend when v(xdut.amb)=0.6 rise=last to=$&window
   end
   let gap = gapend - gapstart
-  if gap > gap_worst
+  if gap gt gap_worst
     let gap_worst = gap
   end
   meas tran swingmax max vres from=$&gapstart to=$&gapend
   meas tran swingmin min vres from=$&gapstart to=$&gapend
-  if swingmax - swingmin > swing_worst
+  if swingmax - swingmin gt swing_worst
     let swing_worst = swingmax - swingmin
   end
   let n = n + 1

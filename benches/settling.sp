@@ -4,6 +4,7 @@ THURS residue settling with one stretched amplification phase
 * ---------------------------------------------------------------
 .include $ROOT/circuit/thurs_stage.spice
 .include $ROOT/benches/stage_fixture.spice
+.include $ROOT/benches/stage_start.spice
 .include $ROOT/benches/stage_trim.spice
 
 * Code 64 on both paths
@@ -21,26 +22,34 @@ vdiff vdiff 0 pwl(
 + 191.5n -0.399 )
 
 * ---------------------------------------------------------------
-* Clock pulses after edge 6 removed, so A amplifies for 100 ns
+* 40 MHz clock with three pulses after edge 6 removed
 * ---------------------------------------------------------------
-vhold clk_enable 0 pwl(0 1  192.5n 1  192.55n 0  282.5n 0  282.55n 1)
+* A amplifies for 100 ns after edge 6, and the residue at 20 ns and 25 ns is
+* compared with the one at the end of the stretched phase.
+vclk clk_s 0 pwl(
++ 0 0  12.5n 0  12.55n {vdd}  25n {vdd}  25.05n 0
++ 37.5n 0  37.55n {vdd}  50n {vdd}  50.05n 0  62.5n 0  62.55n {vdd}  75n {vdd}  75.05n 0
++ 87.5n 0  87.55n {vdd}  100n {vdd}  100.05n 0  112.5n 0  112.55n {vdd}  125n {vdd}  125.05n 0
++ 137.5n 0  137.55n {vdd}  150n {vdd}  150.05n 0  162.5n 0  162.55n {vdd}  175n {vdd}  175.05n 0
++ 187.5n 0  187.55n {vdd}  200n {vdd}  200.05n 0  287.5n 0  287.55n {vdd}  300n {vdd}  300.05n 0 )
 
 .option method=gear reltol=1e-4
-.tran 20p 288.5n
+.tran 20p 288.5n uic
 .save v(voutp) v(voutn)
 
 .control
 set num_threads=1
 run
 let vres = v(voutp) - v(voutn)
+meas tran rstart find vres at=187.4n
 meas tran r20 find vres at=207.4n
 meas tran r25 find vres at=212.4n
 meas tran rend find vres at=287.4n
 let error_mv = abs(r25 - rend) * 1e3
 let error_50_mv = abs(r20 - rend) * 1e3
-let step_v = rend
+let step_v = rend - rstart
 echo "error_mv = $&error_mv"
 echo "error_50_mv = $&error_50_mv"
-echo "final_residue_v = $&step_v"
+echo "step_v = $&step_v"
 .endc
 .end

@@ -24,13 +24,15 @@ INPUT_RAMP_NS  = 1.0
 SETTLE_READ_NS = 0.1
 PICK_VDD       = 1.2
 PICK_TEMP      = 27.0
-TRIM_STEP_PCT  = float(os.environ.get("THURS_TRIM_STEP_PCT", "0.03"))
+TRIM_STEP_PCT  = 0.0315
 
 # Each path gets all 16 levels, in orders that make full-scale steps on both paths
-LEVELS_A = [-0.375, 0.37, -0.32, 0.31, -0.26, 0.25, -0.2, 0.19,
-            -0.14, 0.13, -0.09, 0.08, -0.05, 0.04, -0.01, 0.0]
-LEVELS_B = [0.33, -0.34, 0.27, -0.28, 0.21, -0.22, 0.16, -0.17,
-            0.11, -0.12, 0.06, -0.07, 0.02, -0.03, -0.11, 0.105]
+# The first eight of each list also serve the shorter trim-pick run.
+LEVELS_A = [-0.375, 0.37, -0.05, 0.25, -0.26, 0.08, -0.2, 0.31,
+            -0.14, 0.13, -0.09, 0.19, -0.32, 0.04, -0.01, 0.0]
+LEVELS_B = [0.33, -0.34, 0.06, -0.22, 0.21, -0.07, 0.16, -0.28,
+            0.11, -0.12, 0.02, -0.17, 0.27, -0.03, -0.11, 0.105]
+PICK_SAMPLES = 16
 
 
 def sample_plan():
@@ -68,7 +70,7 @@ def trim_params(code_a, code_b):
 # ---------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------
-def write_deck(folder, plan, stop_ns):
+def write_deck(folder, plan):
     differential = input_pwl(plan)
     trims = " ".join(trim_params(64, 64))
     lines = [
@@ -80,14 +82,20 @@ def write_deck(folder, plan, stop_ns):
         f".include {ROOT / 'benches' / 'stage_trim.spice'}",
         f".param {trims}",
         f"vdiff vdiff 0 pwl({differential})",
-        "venable clk_enable 0 1",
-        f".tran 20p {stop_ns:.3f}n",
+        "vclk clk_s 0 pulse(0 {vdd} 12.5n 50p 50p 12.45n 25n)",
+        f".include {ROOT / 'benches' / 'stage_start.spice'}",
         ".option method=gear reltol=1e-4",
         ".end",
     ]
     deck = folder / "stage_run.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
+
+
+def transient(plan):
+    # The operating point of the switched-capacitor nodes is undefined, so the run
+    # starts from the bench's initial conditions during reset.
+    return f"tran 20p {edge_ns(plan[-1][0] + 1) + 1.0:.3f}n uic"
 
 
 def measure_commands(plan, tag):
@@ -119,15 +127,15 @@ def samples_from(values, plan, tag, supply):
 
 def run(folder, corner_vdd, corner_temp):
     plan = sample_plan()
-    stop_ns = edge_ns(plan[-1][0] + 1) + 1.0
-    deck = write_deck(folder, plan, stop_ns)
+    pick_plan = plan[:PICK_SAMPLES]
+    deck = write_deck(folder, plan)
     session = Session(deck, folder / "stage_ngspice.log")
     try:
-        pick_measures, pick_names = measure_commands(plan, "p")
+        pick_measures, pick_names = measure_commands(pick_plan, "p")
         text = session.command(["set num_threads=1", f"alterparam vdd={PICK_VDD}", "reset",
-                                f"option temp={PICK_TEMP}", "run"] + pick_measures)
+                                f"option temp={PICK_TEMP}", transient(pick_plan)] + pick_measures)
         check_log(text)
-        pick = samples_from(read_values(text, pick_names), plan, "p", PICK_VDD)
+        pick = samples_from(read_values(text, pick_names), pick_plan, "p", PICK_VDD)
         _, pick_fits = stage_figures(pick)
         code_a = pick_code(pick_fits["a"], TRIM_STEP_PCT)
         code_b = pick_code(pick_fits["b"], TRIM_STEP_PCT)
@@ -139,7 +147,7 @@ def run(folder, corner_vdd, corner_temp):
         hold_measures, hold_names = measure_commands(plan, "h")
         alter = [f"alterparam {setting}" for setting in trim_params(code_a, code_b)]
         text = session.command(alter + [f"alterparam vdd={corner_vdd}", "reset",
-                                        f"option temp={corner_temp}", "run"] + hold_measures)
+                                        f"option temp={corner_temp}", transient(plan)] + hold_measures)
         check_log(text)
         values = read_values(text, hold_names)
     finally:

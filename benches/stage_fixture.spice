@@ -23,10 +23,8 @@ rinp      vinp_src vinp     50
 rinn      vinn_src vinn     50
 
 * ---------------------------------------------------------------
-* Clock and reset, 50 ps edges, clk_enable from the bench
+* Clock source clk_s from the bench, reset, 50 ps edges
 * ---------------------------------------------------------------
-vclk      clk_raw  0        pulse(0 {vdd} 12.5n 50p 50p 12.45n 25n)
-bclk      clk_s    0        v = v(clk_raw) * v(clk_enable)
 rclk      clk_s    clk      50
 vrst      rst_s    0        pwl(0 0 30n 0 30.05n {vdd})
 rrst      rst_s    rst_n    50

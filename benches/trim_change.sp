@@ -4,8 +4,9 @@ THURS residue disturbance from a trim change in each phase
 * ---------------------------------------------------------------
 .include $ROOT/circuit/thurs_stage.spice
 .include $ROOT/benches/stage_fixture.spice
+.include $ROOT/benches/stage_start.spice
 
-venable clk_enable 0 1
+vclk    clk_s 0 pulse(0 {vdd} 12.5n 50p 50p 12.45n 25n)
 vdiff   vdiff 0 0.3
 
 * ---------------------------------------------------------------
@@ -28,7 +29,7 @@ vtb4 trimb4 0 0
 vtb5 trimb5 0 0
 vtb6 trimb6 0 {vdd}
 
-.tran 20p 240n
+.tran 20p 240n uic
 .save v(voutp) v(voutn)
 
 .control
