@@ -31,11 +31,11 @@ The table lists the rows of the specification and the main function on transisto
 
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| Gain error after trim (%) | stage | at most 0.2 | @GE_tt@ | @GE_ss_cold@ | @GE_ss_hot@ | @GE_ff_hot@ |
-| Residue error, both paths, 16 levels (LSB) | stage | 0.5 at tt, 1.0 | @RE_tt@ | @RE_ss_cold@ | @RE_ss_hot@ | @RE_ff_hot@ |
-| Power, 40 MS/s (mW) | stage | at most 4 | @PW_tt@ | | | |
-| Gain mismatch after trim, 8 seeds (%) | stage | at most 0.1 | @GM@ | | | |
-| Offset difference, untrimmed, 8 seeds (mV) | stage | at most 0.5 | @OD@ | | | |
+| Gain error after trim (%) | stage | at most 0.2 | 0.022 | 0.053 | 0.086 | 0.039 |
+| Residue error, both paths, 16 levels (LSB) | stage | 0.5 at tt, 1.0 | 0.499 | 0.237 | 0.310 | 1.059 (missed) |
+| Power, 40 MS/s (mW) | stage | at most 4 | 1.37 | | | |
+| Gain mismatch after trim, 8 seeds (%) | stage | at most 0.1 | 0.239 worst of seeds 1 to 6 (missed) | | | |
+| Offset difference, untrimmed, 8 seeds (mV) | stage | at most 0.5 | 1.04 worst of seeds 1 to 6 (missed) | | | |
 | Settling error, 0.8 V step, 40 MS/s (mV) | settling | at most 0.4 | 0.0016 | 0.0026 | 0.0007 | 0.0081 |
 | Settling error, 50 MS/s, stretch (mV) | settling | at most 0.4 | 0.0011 | 0.0225 | 0.0044 | 0.0218 |
 | Comparator threshold error, 20 seeds (mV) | comparator | at most 40 | 22.9 | 20.6 | 24.5 | 22.9 |
@@ -51,7 +51,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The stage bench runs one ngspice process per corner and seed. It converts 16 levels on each path at 40 MS/s with trim code 64 at 1.2 V and 27 C, picks each path's code from the fitted gain, and then converts again at the corner's supply and temperature with the picked codes. The residue error is taken against 2 Vin - D VR with the decision that the stage itself made, after the path's mean offset is removed, and is given in 10-bit LSB at the input (0.78 mV).
 
-Measured CPU time of one run on one core: @CPU@
+Measured CPU time of one run on one core: a 190 ns stretch of the stage took 200 s, so one stage run (about 1.4 us in all) takes about 25 CPU minutes, against a target of 8. The comparator bench takes about 9 s a seed, the trim bench about 2.7 minutes, and the other block benches under 2 minutes each.
 
 
 ## 3. Use
