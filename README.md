@@ -25,7 +25,7 @@ Each block is one SPICE subcircuit in `circuit/`. The top, `circuit/thurs_stage.
 
 ## 2. Results
 
-Every figure below is from the schematic: the blocks' SPICE netlists with the kit's devices, estimated wire loads and no extracted layout. Each was printed by `signoff sim` on 2026-12-20 with the bench named in the table, at the corner of its column, without mismatch unless the row says so. The sign-off in CI runs the same benches again.
+Every figure below is from the schematic: the blocks' SPICE netlists with the kit's devices, estimated wire loads and no extracted layout. Each was printed by `signoff sim` on 2026-12-20 with the bench named in the table, at the corner of its column, without mismatch unless the row says so. The two rows with 8 seeds come from the CI sign-off run of the same date, which repeated every other stage figure exactly.
 
 The table lists the rows of the specification and the main function on transistors.
 
@@ -34,8 +34,8 @@ The table lists the rows of the specification and the main function on transisto
 | Gain error after trim (%) | stage | at most 0.2 | 0.022 | 0.053 | 0.086 | 0.039 |
 | Residue error, both paths, 16 levels (LSB) | stage | 0.5 at tt, 1.0 | 0.499 | 0.237 | 0.310 | 1.059 (missed) |
 | Power, 40 MS/s (mW) | stage | at most 4 | 1.37 | | | |
-| Gain mismatch after trim, 8 seeds (%) | stage | at most 0.1 | 0.239 worst of seeds 1 to 6 (missed) | | | |
-| Offset difference, untrimmed, 8 seeds (mV) | stage | at most 0.5 | 1.04 worst of seeds 1 to 6 (missed) | | | |
+| Gain mismatch after trim, 8 seeds (%) | stage | at most 0.1 | 0.2436 worst of 8 seeds (missed) | | | |
+| Offset difference, untrimmed, 8 seeds (mV) | stage | at most 0.5 | 1.04 worst of 8 seeds (missed) | | | |
 | Settling error, 0.8 V step, 40 MS/s (mV) | settling | at most 0.4 | 0.0016 | 0.0026 | 0.0007 | 0.0081 |
 | Settling error, 50 MS/s, stretch (mV) | settling | at most 0.4 | 0.0011 | 0.0225 | 0.0044 | 0.0218 |
 | Comparator threshold error, 20 seeds (mV) | comparator | at most 40 | 22.9 | 20.6 | 24.5 | 22.9 |
