@@ -34,7 +34,7 @@ let vin = v(vinp) - v(vinn)
 let kick = abs(vin - v(vdiff))
 let vres = v(voutp) - v(voutn)
 let expected = vector(12)
-compose expected values -1 1 1 -1 -1 0 1 0 -1 1 1 -1
+compose expected values (-1) 1 1 (-1) (-1) 0 1 0 (-1) 1 1 (-1)
 
 * ---------------------------------------------------------------
 * Per sample: decision, input kick, feedback gap
@@ -43,13 +43,27 @@ let errors = 0
 let kick_worst = 0
 let gap_worst = 0
 let swing_worst = 0
+let broken = 0
 let n = 0
 while n < 12
   let edge = 37.5e-9 + 25e-9 * (n + 2)
   let middle = edge + 12.5e-9
   let window = edge + 1.5e-9
+
+  * A failed meas keeps the old value, so every measure starts from -1 and a
+  * value still negative afterwards marks the run as broken.
+  let dhv = -1
+  let dlv = -1
+  let kickmax = -1
+  let gapstart = -1
+  let gapend = -1
+  let swingmax = -1
+  let swingmin = 1
   meas tran dhv find v(dh) at=$&middle
   meas tran dlv find v(dl) at=$&middle
+  if dhv lt 0 or dlv lt 0
+    let broken = broken + 1
+  end
   let decision = (dhv gt 0.6) - (dlv gt 0.6)
   if decision ne expected[n]
     let errors = errors + 1
@@ -65,12 +79,19 @@ while n < 12
     meas tran gapstart when v(xdut.ama)=0.6 fall=last to=$&window
     meas tran gapend when v(xdut.amb)=0.6 rise=last to=$&window
   end
+  if kickmax lt 0 or gapstart lt edge or gapend lt gapstart
+    let broken = broken + 1
+    let gapend = gapstart
+  end
   let gap = gapend - gapstart
   if gap gt gap_worst
     let gap_worst = gap
   end
   meas tran swingmax max vres from=$&gapstart to=$&gapend
   meas tran swingmin min vres from=$&gapstart to=$&gapend
+  if swingmax lt swingmin
+    let broken = broken + 1
+  end
   if swingmax - swingmin gt swing_worst
     let swing_worst = swingmax - swingmin
   end
@@ -80,9 +101,13 @@ end
 let input_kick_mv = kick_worst * 1e3
 let open_loop_ns = gap_worst * 1e9
 let open_loop_excursion_mv = swing_worst * 1e3
-echo "decision_errors = $&errors"
-echo "input_kick_mv = $&input_kick_mv"
-echo "open_loop_ns = $&open_loop_ns"
-echo "open_loop_excursion_mv = $&open_loop_excursion_mv"
+if broken eq 0
+  echo "decision_errors = $&errors"
+  echo "input_kick_mv = $&input_kick_mv"
+  echo "open_loop_ns = $&open_loop_ns"
+  echo "open_loop_excursion_mv = $&open_loop_excursion_mv"
+else
+  echo "sequence: $&broken measures failed, no figures printed"
+end
 .endc
 .end

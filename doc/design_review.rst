@@ -163,4 +163,4 @@ The output quiescent current at ff_hot is 1.31 times the typical one, inside the
 
 The clock generator bench gives gaps of 0.354 ns (tt), 0.402 ns to 0.419 ns (ss_cold), 0.487 ns (ss_hot) and 0.321 ns to 0.324 ns (ff_hot) between one path releasing the OTA and the other taking it, inside the 0.3 ns to 0.5 ns window at every corner. The sub-DAC bench gives no decode error at any corner and a decision-to-switch delay of 0.465 ns at tt and 0.646 ns at ss_hot, above the 0.6 ns first-cut target, which is listed as open.
 
-The sequence and trim-change benches have not been run yet.
+The sequence bench was run at tt only (``signoff sim benches/review.toml sequence --corner tt``). It printed 4 decision errors of 12, an input disturbance of 15.5 mV in the decision window, a longest interval without feedback of 0.346 ns and an output excursion of 12.0 mV in it. Each of the four errors is a sample 30 mV beyond a threshold that follows a full-scale sample of the other sign and reads D = 0, so the DR-4 case still fails and is listed as open. The residue stays within range because of the stage's redundancy. The trim-change bench has not been run yet.
