@@ -34,6 +34,10 @@ LEVELS_B = [0.33, -0.34, 0.06, -0.22, 0.21, -0.07, 0.16, -0.28,
             0.11, -0.12, 0.02, -0.17, 0.27, -0.03, -0.11, 0.105]
 PICK_SAMPLES = 16
 
+# Only what the measures read
+SAVED = ("save v(voutp) v(voutn) v(dh) v(dl) v(avdd) v(dvdd) v(vrefp_s) v(vrefn_s) v(vcm_s)"
+         " i(vavdd) i(vdvdd) i(vrefp_src) i(vrefn_src) i(vcm_src)")
+
 
 def sample_plan():
     """Edge index, path and level of every measured sample."""
@@ -95,7 +99,8 @@ def write_deck(folder, plan):
 def transient(plan):
     # The operating point of the switched-capacitor nodes is undefined, so the run
     # starts from the bench's initial conditions during reset.
-    return f"tran 20p {edge_ns(plan[-1][0] + 1) + 1.0:.3f}n uic"
+    # TMAX defaults to TSTEP, which would hold every step at 20 ps.
+    return f"tran 20p {edge_ns(plan[-1][0] + 1) + 1.0:.3f}n 0 0.5n uic"
 
 
 def measure_commands(plan, tag):
@@ -132,7 +137,7 @@ def run(folder, corner_vdd, corner_temp):
     session = Session(deck, folder / "stage_ngspice.log")
     try:
         pick_measures, pick_names = measure_commands(pick_plan, "p")
-        text = session.command(["set num_threads=1", f"alterparam vdd={PICK_VDD}", "reset",
+        text = session.command(["set num_threads=1", SAVED, f"alterparam vdd={PICK_VDD}", "reset",
                                 f"option temp={PICK_TEMP}", transient(pick_plan)] + pick_measures)
         check_log(text)
         pick = samples_from(read_values(text, pick_names), pick_plan, "p", PICK_VDD)

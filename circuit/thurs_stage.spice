@@ -22,17 +22,19 @@ xcomph  vinp vinn vthh vthl lat rst_n qh avdd avss thurs_comparator
 xcompl  vinp vinn vthl vthh lat rst_n ql avdd avss thurs_comparator
 
 * ---------------------------------------------------------------
-* MDAC core and trim arrays
+* Capacitor arrays, sampling switches and switch drivers
 * ---------------------------------------------------------------
-xmdac   vinp vinn sump sumn voutp voutn vrefp vrefn vcmi
-+       shp shn sap san sbp sbn cfap cfan cfbp cfbn
-+       ss bpa bpb smpa smpa_b smpb smpb_b ama ama_b amb amb_b
+xcore   vinp vinn vcmi vcm
++       tap1 tap2 sap cfap gap tan1 tan2 san cfan gan
++       tbp1 tbp2 sbp cfbp gbp tbn1 tbn2 sbn cfbn gbn
++       ss bpa bpb trima0 trima1 trima2 trima3 trima4 trima5 trima6
++       trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trimb6 avdd avss thurs_core
+xswitch vinp vinn voutp voutn sump sumn vrefp vrefn
++       tap1 tap2 sap cfap gap tan1 tan2 san cfan gan
++       tbp1 tbp2 sbp cfbp gbp tbn1 tbn2 sbn cfbn gbn
++       smpa smpa_b smpb smpb_b ama ama_b amb amb_b
 +       ua_p1 ua_p2 ua_n1 ua_n2 da_p1 da_p2 da_n1 da_n2
-+       ub_p1 ub_p2 ub_n1 ub_n2 db_p1 db_p2 db_n1 db_n2 avdd avss thurs_mdac
-xtrimap cfap sap shp bpa trima0 trima1 trima2 trima3 trima4 trima5 trima6 vcmi avdd avss thurs_trim
-xtriman cfan san shn bpa trima0 trima1 trima2 trima3 trima4 trima5 trima6 vcmi avdd avss thurs_trim
-xtrimbp cfbp sbp shp bpb trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trimb6 vcmi avdd avss thurs_trim
-xtrimbn cfbn sbn shn bpb trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trimb6 vcmi avdd avss thurs_trim
++       ub_p1 ub_p2 ub_n1 ub_n2 db_p1 db_p2 db_n1 db_n2 avdd avss thurs_switches
 
 * ---------------------------------------------------------------
 * Amplifier, common-mode feedback and bias

@@ -1,35 +1,17 @@
 * ---------------------------------------------------------------
-* thurs_mdac.spice   double-sampled 1.5-bit MDAC switched-capacitor core
+* thurs_switches.spice   bootstraps, flip, summing and DAC switches
 * ---------------------------------------------------------------
 
-.subckt thurs_mdac vinp vinn sump sumn voutp voutn vrefp vrefn vcmi
-+ shp shn sap san sbp sbn cfap cfan cfbp cfbn
-+ ss bpa bpb smpa smpa_b smpb smpb_b ama ama_b amb amb_b
+.subckt thurs_switches vinp vinn voutp voutn sump sumn vrefp vrefn
++ tap1 tap2 sap cfap gap tan1 tan2 san cfan gan
++ tbp1 tbp2 sbp cfbp gbp tbn1 tbn2 sbn cfbn gbn
++ smpa smpa_b smpb smpb_b ama ama_b amb amb_b
 + ua_p1 ua_p2 ua_n1 ua_n2 da_p1 da_p2 da_n1 da_n2
 + ub_p1 ub_p2 ub_n1 ub_n2 db_p1 db_p2 db_n1 db_n2 avdd avss
 
 * ---------------------------------------------------------------
-* shared sampling switch Ss
-* ---------------------------------------------------------------
-
-* Ss opens first, so its edge alone sets the sampling instant of both paths
-xmssp       shp    ss      vcmi   avss  sg13_lv_nmos w=48u    l=0.13u ng=12 ad=14.4p as=14.4p pd=96.6u ps=96.6u  $ 71 ohm at ss_cold
-xmssn       shn    ss      vcmi   avss  sg13_lv_nmos w=48u    l=0.13u ng=12 ad=14.4p as=14.4p pd=96.6u ps=96.6u
-
-* ---------------------------------------------------------------
 * path A, p side
 * ---------------------------------------------------------------
-
-* sampling and feedback capacitors
-xcsap1      tap1   sap    cap_cmim w=12.86u l=12.86u  $ 250 fF
-xcsap2      tap2   sap    cap_cmim w=12.86u l=12.86u
-xcfap1      cfap   sap    cap_cmim w=12.86u l=12.86u  $ CF is CS minus the trim middle value
-xcfap2      cfap   sap    cap_cmim w=12.33u l=12.33u
-
-* bootstrapped input switches
-xmiap1      vinp   gap     tap1   avss  sg13_lv_nmos w=24u    l=0.13u ng=6 ad=7.2p as=7.2p pd=48.6u ps=48.6u  $ width sets the tracking delay spread
-xmiap2      vinp   gap     tap2   avss  sg13_lv_nmos w=24u    l=0.13u ng=6 ad=7.2p as=7.2p pd=48.6u ps=48.6u
-xmiapf      vinp   gap     cfap   avss  sg13_lv_nmos w=48u    l=0.13u ng=12 ad=14.4p as=14.4p pd=96.6u ps=96.6u  $ twice the width for twice the capacitance
 
 * input bootstrap
 xcbootiap   ctiap  cbiap  cap_cmim w=28u l=28u  $ holds avdd across the gate
@@ -43,8 +25,7 @@ xminiap     vinp   gap     cbiap  avss  sg13_lv_nmos w=6u     l=0.13u ng=2 ad=1.
 xmprotiap   gap    avdd    cmiap  avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ splits the boosted gate voltage
 xmoffiap    cmiap  smpa_b  avss   avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
-* bottom-plate and summing-node switches
-xmbpap      sap    bpa     shp    avss  sg13_lv_nmos w=40u    l=0.13u ng=10 ad=12p as=12p pd=80.6u ps=80.6u
+* summing-node switch
 xmsumap     sap    ama     sump   avss  sg13_lv_nmos w=30u    l=0.13u ng=8 ad=9p as=9p pd=60.6u ps=60.6u  $ 120 ohm at ss_cold, pole far above 300 MHz
 
 * CF flip switch and its bootstrap
@@ -72,17 +53,6 @@ xmdnap2     tap2   da_p2   vrefn  avss  sg13_lv_nmos w=16u    l=0.13u ng=4 ad=4.
 * path A, n side
 * ---------------------------------------------------------------
 
-* sampling and feedback capacitors
-xcsan1      tan1   san    cap_cmim w=12.86u l=12.86u
-xcsan2      tan2   san    cap_cmim w=12.86u l=12.86u
-xcfan1      cfan   san    cap_cmim w=12.86u l=12.86u
-xcfan2      cfan   san    cap_cmim w=12.33u l=12.33u
-
-* bootstrapped input switches
-xmian1      vinn   gan     tan1   avss  sg13_lv_nmos w=24u    l=0.13u ng=6 ad=7.2p as=7.2p pd=48.6u ps=48.6u
-xmian2      vinn   gan     tan2   avss  sg13_lv_nmos w=24u    l=0.13u ng=6 ad=7.2p as=7.2p pd=48.6u ps=48.6u
-xmianf      vinn   gan     cfan   avss  sg13_lv_nmos w=48u    l=0.13u ng=12 ad=14.4p as=14.4p pd=96.6u ps=96.6u
-
 * input bootstrap
 xcbootian   ctian  cbian  cap_cmim w=28u l=28u
 xmchgian    ctian  gan     avdd   ctian sg13_lv_pmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -95,8 +65,7 @@ xminian     vinn   gan     cbian  avss  sg13_lv_nmos w=6u     l=0.13u ng=2 ad=1.
 xmprotian   gan    avdd    cmian  avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xmoffian    cmian  smpa_b  avss   avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
-* bottom-plate and summing-node switches
-xmbpan      san    bpa     shn    avss  sg13_lv_nmos w=40u    l=0.13u ng=10 ad=12p as=12p pd=80.6u ps=80.6u
+* summing-node switch
 xmsuman     san    ama     sumn   avss  sg13_lv_nmos w=30u    l=0.13u ng=8 ad=9p as=9p pd=60.6u ps=60.6u
 
 * CF flip switch and its bootstrap
@@ -113,6 +82,8 @@ xmprotfan   fan    avdd    cmfan  avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as
 xmofffan    cmfan  ama_b   avss   avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
 * DAC switches
+* These must open after the summing-node switch. Opened first, their channel
+* charge lands on the OTA input and carries into the other path's residue.
 xmdpan1     tan1   ua_n1   vrefp  avdd  sg13_lv_pmos w=32u    l=0.13u ng=8 ad=9.6p as=9.6p pd=64.6u ps=64.6u
 xmdnan1     tan1   da_n1   vrefn  avss  sg13_lv_nmos w=16u    l=0.13u ng=4 ad=4.8p as=4.8p pd=32.6u ps=32.6u
 xmdpan2     tan2   ua_n2   vrefp  avdd  sg13_lv_pmos w=32u    l=0.13u ng=8 ad=9.6p as=9.6p pd=64.6u ps=64.6u
@@ -121,17 +92,6 @@ xmdnan2     tan2   da_n2   vrefn  avss  sg13_lv_nmos w=16u    l=0.13u ng=4 ad=4.
 * ---------------------------------------------------------------
 * path B, p side
 * ---------------------------------------------------------------
-
-* sampling and feedback capacitors
-xcsbp1      tbp1   sbp    cap_cmim w=12.86u l=12.86u
-xcsbp2      tbp2   sbp    cap_cmim w=12.86u l=12.86u
-xcfbp1      cfbp   sbp    cap_cmim w=12.86u l=12.86u
-xcfbp2      cfbp   sbp    cap_cmim w=12.33u l=12.33u
-
-* bootstrapped input switches
-xmibp1      vinp   gbp     tbp1   avss  sg13_lv_nmos w=24u    l=0.13u ng=6 ad=7.2p as=7.2p pd=48.6u ps=48.6u
-xmibp2      vinp   gbp     tbp2   avss  sg13_lv_nmos w=24u    l=0.13u ng=6 ad=7.2p as=7.2p pd=48.6u ps=48.6u
-xmibpf      vinp   gbp     cfbp   avss  sg13_lv_nmos w=48u    l=0.13u ng=12 ad=14.4p as=14.4p pd=96.6u ps=96.6u
 
 * input bootstrap
 xcbootibp   ctibp  cbibp  cap_cmim w=28u l=28u
@@ -145,8 +105,7 @@ xminibp     vinp   gbp     cbibp  avss  sg13_lv_nmos w=6u     l=0.13u ng=2 ad=1.
 xmprotibp   gbp    avdd    cmibp  avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xmoffibp    cmibp  smpb_b  avss   avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
-* bottom-plate and summing-node switches
-xmbpbp      sbp    bpb     shp    avss  sg13_lv_nmos w=40u    l=0.13u ng=10 ad=12p as=12p pd=80.6u ps=80.6u
+* summing-node switch
 xmsumbp     sbp    amb     sump   avss  sg13_lv_nmos w=30u    l=0.13u ng=8 ad=9p as=9p pd=60.6u ps=60.6u
 
 * CF flip switch and its bootstrap
@@ -163,6 +122,8 @@ xmprotfbp   fbp    avdd    cmfbp  avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as
 xmofffbp    cmfbp  amb_b   avss   avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
 * DAC switches
+* These must open after the summing-node switch. Opened first, their channel
+* charge lands on the OTA input and carries into the other path's residue.
 xmdpbp1     tbp1   ub_p1   vrefp  avdd  sg13_lv_pmos w=32u    l=0.13u ng=8 ad=9.6p as=9.6p pd=64.6u ps=64.6u
 xmdnbp1     tbp1   db_p1   vrefn  avss  sg13_lv_nmos w=16u    l=0.13u ng=4 ad=4.8p as=4.8p pd=32.6u ps=32.6u
 xmdpbp2     tbp2   ub_p2   vrefp  avdd  sg13_lv_pmos w=32u    l=0.13u ng=8 ad=9.6p as=9.6p pd=64.6u ps=64.6u
@@ -171,17 +132,6 @@ xmdnbp2     tbp2   db_p2   vrefn  avss  sg13_lv_nmos w=16u    l=0.13u ng=4 ad=4.
 * ---------------------------------------------------------------
 * path B, n side
 * ---------------------------------------------------------------
-
-* sampling and feedback capacitors
-xcsbn1      tbn1   sbn    cap_cmim w=12.86u l=12.86u
-xcsbn2      tbn2   sbn    cap_cmim w=12.86u l=12.86u
-xcfbn1      cfbn   sbn    cap_cmim w=12.86u l=12.86u
-xcfbn2      cfbn   sbn    cap_cmim w=12.33u l=12.33u
-
-* bootstrapped input switches
-xmibn1      vinn   gbn     tbn1   avss  sg13_lv_nmos w=24u    l=0.13u ng=6 ad=7.2p as=7.2p pd=48.6u ps=48.6u
-xmibn2      vinn   gbn     tbn2   avss  sg13_lv_nmos w=24u    l=0.13u ng=6 ad=7.2p as=7.2p pd=48.6u ps=48.6u
-xmibnf      vinn   gbn     cfbn   avss  sg13_lv_nmos w=48u    l=0.13u ng=12 ad=14.4p as=14.4p pd=96.6u ps=96.6u
 
 * input bootstrap
 xcbootibn   ctibn  cbibn  cap_cmim w=28u l=28u
@@ -195,8 +145,7 @@ xminibn     vinn   gbn     cbibn  avss  sg13_lv_nmos w=6u     l=0.13u ng=2 ad=1.
 xmprotibn   gbn    avdd    cmibn  avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xmoffibn    cmibn  smpb_b  avss   avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
-* bottom-plate and summing-node switches
-xmbpbn      sbn    bpb     shn    avss  sg13_lv_nmos w=40u    l=0.13u ng=10 ad=12p as=12p pd=80.6u ps=80.6u
+* summing-node switch
 xmsumbn     sbn    amb     sumn   avss  sg13_lv_nmos w=30u    l=0.13u ng=8 ad=9p as=9p pd=60.6u ps=60.6u
 
 * CF flip switch and its bootstrap
@@ -213,9 +162,11 @@ xmprotfbn   fbn    avdd    cmfbn  avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as
 xmofffbn    cmfbn  amb_b   avss   avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
 * DAC switches
+* These must open after the summing-node switch. Opened first, their channel
+* charge lands on the OTA input and carries into the other path's residue.
 xmdpbn1     tbn1   ub_n1   vrefp  avdd  sg13_lv_pmos w=32u    l=0.13u ng=8 ad=9.6p as=9.6p pd=64.6u ps=64.6u
 xmdnbn1     tbn1   db_n1   vrefn  avss  sg13_lv_nmos w=16u    l=0.13u ng=4 ad=4.8p as=4.8p pd=32.6u ps=32.6u
 xmdpbn2     tbn2   ub_n2   vrefp  avdd  sg13_lv_pmos w=32u    l=0.13u ng=8 ad=9.6p as=9.6p pd=64.6u ps=64.6u
 xmdnbn2     tbn2   db_n2   vrefn  avss  sg13_lv_nmos w=16u    l=0.13u ng=4 ad=4.8p as=4.8p pd=32.6u ps=32.6u
 
-.ends thurs_mdac
+.ends thurs_switches
