@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------
+# crossings.py   block benches at the crossings of the ranges
+# ---------------------------------------------------------------
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from thurs.corners import CROSSINGS, crossing_header  # noqa: E402
+from thurs.ngspice import check_log, read_values  # noqa: E402
+from thurs.residue import MeasurementError  # noqa: E402
+
+# ---------------------------------------------------------------
+# Benches, the figures read from each, and where each runs
+# ---------------------------------------------------------------
+# The OTA bench is the longest, so it runs only where the review found the
+# cascodes short of headroom. The clock generator runs at every crossing.
+BENCHES = (
+    ("ota_op",   ("headroom_min_mv",),         ("ss_bcs_low_hot", "ss_bcs_low_cold", "ff_wcs_high_cold")),
+    ("clockgen", ("gap_min_ns", "gap_max_ns"), tuple(crossing.name for crossing in CROSSINGS)),
+)
+WORST = {"headroom_min_mv": min, "gap_min_ns": min, "gap_max_ns": max}
+
+
+def deck_for(bench, header, folder):
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    lines = [body[0],
+             f".include {header}",
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines += [line.replace("$ROOT", str(ROOT)) for line in body[1:]]
+    deck = folder / f"{bench}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def run_case(bench, names, crossing, base_header):
+    folder = Path(os.environ["SIGNOFF_DIR"]) / f"{bench}_{crossing.name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(crossing_header(base_header, crossing))
+    deck = deck_for(bench, header, folder)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (folder / "run.log").write_text(text)
+    if result.returncode != 0:
+        raise MeasurementError(f"{bench} at {crossing.name}: ngspice exited with {result.returncode}")
+    check_log(text)
+    return read_values(text, names)
+
+
+def main():
+    base_header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    crossings = {crossing.name: crossing for crossing in CROSSINGS}
+    worst = {}
+    try:
+        for bench, names, cases in BENCHES:
+            for case in cases:
+                values = run_case(bench, names, crossings[case], base_header)
+                for name in names:
+                    print(f"{bench}_{case}_{name} = {values[name]:.5g}")
+                    worst.setdefault(name, []).append(values[name])
+    except (MeasurementError, KeyError, OSError) as problem:
+        print(f"crossings bench failed: {problem}", file=sys.stderr)
+        return 1
+    for name, values in worst.items():
+        print(f"crossing_{name} = {WORST[name](values):.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
