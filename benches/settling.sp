@@ -34,7 +34,7 @@ vclk clk_s 0 pwl(
 + 187.5n 0  187.55n {vdd}  200n {vdd}  200.05n 0  287.5n 0  287.55n {vdd}  300n {vdd}  300.05n 0 )
 
 .option method=gear reltol=1e-4
-.tran 20p 288.5n uic
+.tran 20p 288.5n 0 0.5n uic
 .save v(voutp) v(voutn)
 
 .control
