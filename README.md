@@ -10,10 +10,11 @@ The stage runs from 1.14 V to 1.26 V at -20 C to 85 C with a 0.8 Vpp differentia
             vrefp vrefn vcm                      trima[6:0] trimb[6:0]
                |    |    |                            |          |
  vinp ----+----+----+----+------------------------+---+----------+--+
- vinn --+ |   thurs_mdac: path A (CS, CF)          |  thurs_trim x4  |
-        | |               path B (CS, CF)          |-- thurs_ota ---+--- voutp
-        | |               shared switch Ss, DAC    |   thurs_cmfb   |--- voutn
-        | |                    ^       ^           |   thurs_bias   |
+ vinn --+ |   thurs_core (drawn): CS, CF and trim  |                 |
+        | |     arrays of both paths, input and    |-- thurs_ota ---+--- voutp
+        | |     bottom-plate switches, Ss          |   thurs_cmfb   |--- voutn
+        | |   thurs_switches: bootstraps, flip,    |   thurs_bias   |
+        | |     summing-node and DAC switches      |                |
         | +-> thurs_comparator +VR/4   | thurs_subdac               |
         +---> thurs_comparator -VR/4 --+                            |
                    ^ thurs_ladder              ^                    |
@@ -21,7 +22,7 @@ The stage runs from 1.14 V to 1.26 V at -20 C to 85 C with a 0.8 Vpp differentia
                                                         dh, dl, pha -->
 ```
 
-Each block is one SPICE subcircuit in `circuit/`. The top, `circuit/thurs_stage.spice`, instantiates the blocks and holds their estimated wire loads.
+Each block is one SPICE subcircuit in `circuit/`. The top, `circuit/thurs_stage.spice`, instantiates the blocks and holds the estimated wire loads of the nets between them. The core thurs_core is drawn by the Magic script `layout/thurs_core.tcl`, and every stage-level bench simulates its extracted netlist.
 
 ## 2. Results
 
