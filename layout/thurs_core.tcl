@@ -78,7 +78,7 @@ channel J 1.0 [list avss avdd {*}[lmap k {0 1 2 3 4 5 6} {set _ tba$k}] {*}[lmap
 channel G 12.3 [concat [lmap k {0 1 2 3 4 5 6} {set _ trima$k}] [lmap k {0 1 2 3 4 5 6} {set _ tba$k}] \
                        [lmap k {0 1 2 3 4 5 6} {set _ trimb$k}] [lmap k {0 1 2 3 4 5 6} {set _ tbb$k}] \
                        bpa bpb ss gap gan gbp gbn]
-channel U 34.0 [concat avss $UNETS vcm sap sbp san sbn xap xbp xan xbn shp shn vcmi vinp vinn \
+channel U 34.3 [concat avss $UNETS vcm sap sbp san sbn xap xbp xan xbn shp shn vcmi vinp vinn \
                        tap1 tap2 cfap tbp1 tbp2 cfbp tan1 tan2 cfan tbn1 tbn2 cfbn]
 set YA 30.3   ;# active centre of the switch row
 set YI 10.0   ;# active centre of the inverter row
@@ -86,18 +86,19 @@ set YI 10.0   ;# active centre of the inverter row
 # ---------------------------------------------------------------
 # transistors: a row of kit devices, S/D columns on a 0.51 um pitch
 # ---------------------------------------------------------------
-proc fet {type w nf} {
-    set key $type,$w,$nf
+proc fet {type w nf cov} {
+    set key $type,$w,$nf,$cov
     if {![info exists ::FET($key)]} {
         set ::FET($key) [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l 0.13 nf $nf \
-            topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
+            topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 conn_gates 1 diffcov $cov]
     }
     return $::FET($key)
 }
 # row S: gate down to channel G, S/D up to channel U; row I: flipped, gate up, S/D down to J
-proc device {row type wtot nf d gate s} {
+# cov < 100 keeps the source and drain Metal1 short, away from the gate (selection switches)
+proc device {row type wtot nf d gate s {cov 100}} {
     set w [expr {$wtot / $nf}]
-    set cell [fet $type $w $nf]
+    set cell [fet $type $w $nf $cov]
     set half [expr {0.51 * $nf / 2.0 + 0.5}]
     set x0 [expr {$::CURSOR($row) + $half}]
     set sgn [expr {$row eq "S" ? 1 : -1}]
@@ -106,11 +107,23 @@ proc device {row type wtot nf d gate s} {
     place $cell $x0 [expr {$yc - $sgn * 0.095}] [expr {$row eq "S" ? 0 : "v"}]
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$x0 + ($i - $nf / 2.0) * 0.51}]
-        set yv [expr {$yc + $sgn * ($w / 2.0 + 0.25)}]
-        rect metal1 [expr {$x-0.13}] [expr {$yc + $sgn * ($w / 2.0 - 0.1)}] [expr {$x+0.13}] $yv
+        set net [expr {$i % 2 ? $s : $d}]
+        set yv [expr {$yc + $sgn * ($w / 2.0 + ($cov < 100 ? 0.6 : 0.25))}]
+        if {$cov < 100 && [string match s?? $net]} {
+            # the summing node leaves sideways, outwards, not along the gate
+            set out [expr {$i == 0 ? -0.6 : 0.6}]
+            rect metal1 $x [expr {$yc-0.13}] [expr {$x+$out*1.25}] [expr {$yc+0.13}]
+            via via1 [expr {$x+$out}] $yc
+            reach $sdch $net metal2 [expr {$x+$out}] $yc
+            continue
+        } elseif {$cov < 100} {
+            rect metal1 [expr {$x-0.08}] $yc [expr {$x+0.08}] $yv
+        } else {
+            rect metal1 [expr {$x-0.13}] [expr {$yc + $sgn * ($w / 2.0 - 0.1)}] [expr {$x+0.13}] $yv
+        }
         rect metal1 [expr {$x-0.13}] [expr {$yv-0.15}] [expr {$x+0.13}] [expr {$yv+0.15}]
         via via1 $x $yv
-        reach $sdch [expr {$i % 2 ? $s : $d}] metal2 $x $yv
+        reach $sdch $net metal2 $x $yv
     }
     set yg [expr {$yc - $sgn * ($w / 2.0 + 0.22)}]
     set yv [expr {$yg - $sgn * 0.3}]
@@ -351,7 +364,12 @@ foreach X $A {
     set bit [expr {[string index $X 0] eq "a" ? "trima" : "trimb"}]
     set inv [expr {[string index $X 0] eq "a" ? "tba" : "tbb"}]
     foreach k {0 1 2 3 4 5 6} w {0.5 0.5 0.5 1 2 4 8} nf {1 1 1 1 1 1 2} {
-        device S nmos $w $nf u$k$X $bit$k s$X
+        if {$nf == 1} {
+            device S nmos $w $nf u$k$X $bit$k s$X [expr {$w < 1 ? 100 : 25}]
+        } else {
+            # the summing node on the outer columns, away from the gate contact
+            device S nmos $w $nf s$X $bit$k u$k$X 25
+        }
         device S nmos $w $nf u$k$X $inv$k avss
     }
 }
@@ -372,9 +390,9 @@ foreach X {ap an bp bn} {
 device S nmos 48 12 shp ss vcmi
 device S nmos 48 12 shn ss vcmi
 set SEND $CURSOR(S)
-ring psc 1.0 [expr {$YA-3.15}] [expr {$SEND+1.0}] [expr {$YA+3.0}]
-via via1 1.6 [expr {$YA+2.85}]
-reach U avss metal2 1.6 [expr {$YA+2.85}]
+ring psc 1.0 [expr {$YA-3.15}] [expr {$SEND+1.0}] [expr {$YA+3.3}]
+via via1 1.6 [expr {$YA+3.15}]
+reach U avss metal2 1.6 [expr {$YA+3.15}]
 
 # ---------------------------------------------------------------
 # bit inverters: NMOS in a substrate ring, PMOS in a well ring
