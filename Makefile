@@ -6,17 +6,31 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: test signoff pytest stage bench review
+.PHONY: test signoff pytest stage bench review layout png
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# The drawn core's GDS, from its Magic script (build/ is never committed)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS := build/gds/thurs_core.gds
+
+layout:
+	@mkdir -p build/gds
+	@rm -f $(CORE_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/thurs_core.tcl </dev/null >build/gds/thurs_core.log 2>&1
+	@test -s $(CORE_GDS) || { tail -20 build/gds/thurs_core.log; echo "layout: no GDS written"; exit 1; }
+
+# A small picture of the core, doc/thurs_core_layout.png
+png: layout
+	$${PYTHON_EXE:-python3} layout/png.py $(CORE_GDS) doc/thurs_core_layout.png
 
 # One bench at one corner, e.g. make bench BENCH=stability CORNER=ss_hot
 bench:

@@ -1,6 +1,6 @@
 trim array: added CF against code, and closed-loop gain at codes 0, 64, 127
 * ---------------------------------------------------------------
-* trim.sp   CF trim arrays measured in the amplifying connection
+* trim.sp   CF trim arrays of the drawn core, in the amplifying connection
 * ---------------------------------------------------------------
 
 .param code = 64
@@ -19,7 +19,6 @@ trim array: added CF against code, and closed-loop gain at codes 0, 64, 127
 * ---------------------------------------------------------------
 
 vavdd  avdd  0 {vdd}
-vdvdd  dvdd  0 {vdd}
 vvcmi  vcmi  0 0.4
 vinp   vinp  0 0.6
 vinn   vinn  0 0.6
@@ -41,52 +40,34 @@ vt5 t5 0 {vdd*bit5}
 vt6 t6 0 {vdd*bit6}
 
 * ---------------------------------------------------------------
-* path A amplifying, decision +1, B sampling
+* the drawn core twice: path A amplifying in xa, path B in xb
 * ---------------------------------------------------------------
 
 * The summing nodes are held by ammeters at vcmi, standing in for the OTA inputs.
 * The CF outer plates are driven directly, the flip switches tie them to the outputs.
-vsumpa a_sump 0 dc 0.4
-vsumna a_sumn 0 dc 0.4
+* The amplifying path's CS halves sit on the references; its input switches and
+* bottom-plate switch are open, so its bridge node floats. The other path samples:
+* its top plates on the inputs, its bottom plates and bridge node reset to vcmi
+* through the bottom-plate switch and Ss.
+vvcm   vcm   0 0.6
+vsumpa a_sap 0 dc 0.4
+vsumna a_san 0 dc 0.4
 vcfap  a_cfap 0 dc 0.6 ac {acf}
 vcfan  a_cfan 0 dc 0.6 ac {acf}
-voutpa a_voutp 0 0.6
-voutna a_voutn 0 0.6
-
-xa vinp vinn a_sump a_sumn a_voutp a_voutn vrefpa vrefna vcmi
-+ a_shp a_shn a_sap a_san a_sbp a_sbn a_cfap a_cfan a_cfbp a_cfbn
-+ hi lo hi lo hi hi lo hi lo lo hi
-+ lo lo hi hi lo lo hi hi
-+ hi hi hi hi lo lo lo lo avdd 0
-+ thurs_mdac
-
-xtaap a_cfap a_sap a_shp lo t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
-xtaan a_cfan a_san a_shn lo t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
-xtabp a_cfbp a_sbp a_shp hi t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
-xtabn a_cfbn a_sbn a_shn hi t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
-
-* ---------------------------------------------------------------
-* path B amplifying, decision +1, A sampling
-* ---------------------------------------------------------------
-
-vsumpb b_sump 0 dc 0.4
-vsumnb b_sumn 0 dc 0.4
+vsumpb b_sbp 0 dc 0.4
+vsumnb b_sbn 0 dc 0.4
 vcfbp  b_cfbp 0 dc 0.6 ac {acf}
 vcfbn  b_cfbn 0 dc 0.6 ac {acf}
-voutpb b_voutp 0 0.6
-voutnb b_voutn 0 0.6
 
-xb vinp vinn b_sump b_sumn b_voutp b_voutn vrefpb vrefnb vcmi
-+ b_shp b_shn b_sap b_san b_sbp b_sbn b_cfap b_cfan b_cfbp b_cfbn
-+ hi hi lo hi lo lo hi lo hi hi lo
-+ hi hi hi hi lo lo lo lo
-+ lo lo hi hi lo lo hi hi avdd 0
-+ thurs_mdac
+*  vinp vinn vcmi vcm tap1 tap2 sap cfap gap tan1 tan2 san cfan gan
+*  tbp1 tbp2 sbp cfbp gbp tbn1 tbn2 sbn cfbn gbn ss bpa bpb trima0..6 trimb0..6 avdd avss
+xa vinp vinn vcmi vcm vrefpa vrefpa a_sap a_cfap lo vrefna vrefna a_san a_cfan lo
++ vinp vinp a_sbp vinp hi vinn vinn a_sbn vinn hi hi lo hi
++ t0 t1 t2 t3 t4 t5 t6 t0 t1 t2 t3 t4 t5 t6 avdd 0 thurs_core
 
-xtbap b_cfap b_sap b_shp hi t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
-xtban b_cfan b_san b_shn hi t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
-xtbbp b_cfbp b_sbp b_shp lo t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
-xtbbn b_cfbn b_sbn b_shn lo t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
+xb vinp vinn vcmi vcm vinp vinp b_sap vinp hi vinn vinn b_san vinn hi
++ vrefpb vrefpb b_sbp b_cfbp lo vrefnb vrefnb b_sbn b_cfbn lo hi hi lo
++ t0 t1 t2 t3 t4 t5 t6 t0 t1 t2 t3 t4 t5 t6 avdd 0 thurs_core
 
 * ---------------------------------------------------------------
 * code sweep
@@ -94,7 +75,7 @@ xtbbn b_cfbn b_sbn b_shn lo t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
 
 * The outputs are the imaginary parts of the summing-node currents at 1 MHz,
 * where the switch resistances and junction leakage are negligible.
-* A 1 Gohm shunt on every node gives the floating bootstrap and bridge nodes a
+* A 1 Gohm shunt on every node gives the floating bridge and plate nodes a
 * quick DC solution and moves the 1 MHz capacitances by under 1e-7.
 .option rshunt=1e9
 
