@@ -31,13 +31,21 @@ vrefna vrefna 0 dc 0.4 ac {acs}
 vrefpb vrefpb 0 dc 0.8 ac {acs}
 vrefnb vrefnb 0 dc 0.4 ac {acs}
 
-vt0 t0 0 {vdd*bit0}
-vt1 t1 0 {vdd*bit1}
-vt2 t2 0 {vdd*bit2}
-vt3 t3 0 {vdd*bit3}
-vt4 t4 0 {vdd*bit4}
-vt5 t5 0 {vdd*bit5}
-vt6 t6 0 {vdd*bit6}
+* Bits as 0 or 1 V scaled by vdd, so that the sweep alters sources and never resets
+vb0 b0 0 {bit0}
+et0 t0 0 b0 0 {vdd}
+vb1 b1 0 {bit1}
+et1 t1 0 b1 0 {vdd}
+vb2 b2 0 {bit2}
+et2 t2 0 b2 0 {vdd}
+vb3 b3 0 {bit3}
+et3 t3 0 b3 0 {vdd}
+vb4 b4 0 {bit4}
+et4 t4 0 b4 0 {vdd}
+vb5 b5 0 {bit5}
+et5 t5 0 b5 0 {vdd}
+vb6 b6 0 {bit6}
+et6 t6 0 b6 0 {vdd}
 
 * ---------------------------------------------------------------
 * the drawn core twice: path A amplifying in xa, path B in xb
@@ -84,9 +92,15 @@ set num_threads=1
 let w = 2*pi*1e6
 
 * CS of each path and side
-alterparam acf = 0
-alterparam acs = 1
-reset
+* alter changes sources in place: 128 codes of the extracted core take about a minute
+alter @vcfap[acmag] = 0
+alter @vcfan[acmag] = 0
+alter @vcfbp[acmag] = 0
+alter @vcfbn[acmag] = 0
+alter @vrefpa[acmag] = 1
+alter @vrefna[acmag] = 1
+alter @vrefpb[acmag] = 1
+alter @vrefnb[acmag] = 1
 ac lin 1 1e6 1e6
 setplot const
 let cs_ap = abs(imag(ac1.i(vsumpa)))/w
@@ -96,16 +110,28 @@ let cs_bn = abs(imag(ac1.i(vsumnb)))/w
 destroy all
 
 * CF with trim for every code
-alterparam acf = 1
-alterparam acs = 0
+alter @vcfap[acmag] = 1
+alter @vcfan[acmag] = 1
+alter @vcfbp[acmag] = 1
+alter @vcfbn[acmag] = 1
+alter @vrefpa[acmag] = 0
+alter @vrefna[acmag] = 0
+alter @vrefpb[acmag] = 0
+alter @vrefnb[acmag] = 0
 let cf_ap = vector(128)
 let cf_an = vector(128)
 let cf_bp = vector(128)
 let cf_bn = vector(128)
 let k = 0
 while k < 128
-  alterparam code = $&k
-  reset
+  let j = k
+  let n = 0
+  while n < 7
+    let bit = j - 2*floor(j/2)
+    alter vb$&n dc = $&bit
+    let j = floor(j/2)
+    let n = n + 1
+  end
   ac lin 1 1e6 1e6
   let y_ap = abs(imag(i(vsumpa)))/const.w
   let y_an = abs(imag(i(vsumna)))/const.w

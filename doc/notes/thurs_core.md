@@ -1,0 +1,31 @@
+# thurs_core layout notes
+
+The core is drawn by `layout/thurs_core.tcl` (`make layout`, about 4 s) from the kit's Magic generators. Each failure met on the way, with its cause and fix.
+
+## Labels that land on a via are not ports
+
+Magic moved every port label that sat on a track's first via from metal3 to via2 ("Moving label ... from metal3 to via2"), so its GDS text went to the via layer and signoff found no label on a metal shape. A label on a shape that is only in a subcell fails the same way ("the port c has no label on a drawn shape of the top cell"). Fix: every track runs 0.45 um past its first connection, and the label sits 0.3 um left of that via, on the track's own Metal3 in the top cell.
+
+## Metal1 notch between a narrow neck and a via pad (M1.b, 936 places)
+
+The first source and drain connections left the generator's 0.26 um Metal1 strip through a 0.16 um neck to a 0.3 um via pad above the active. Where the strip ended less than 0.18 um below the pad, the strip's top edge and the pad's bottom edge faced each other as a notch; the gate connection had the same notch between the 0.16 um gate bar and a 0.3 um pad below it. Fix: the neck is as wide as the strip (0.26 um) and the gate extension as wide as its pad (0.3 um); where a neck is kept (selection switches, below) it is longer than 0.18 um.
+
+## Metal3 via pads wider than a track (M3.b, 646 places)
+
+Tracks are 0.2 um wide on a 0.42 um pitch. Square 0.3 um via pads on them left 0.17 um to the next track. Fix: a via on a track has Metal3 0.2 um across the track and 0.3 um along it, and the vertical wire 0.2 um across and 0.3 um along itself, which meets both the 0.005 um side and the 0.05 um end-cap enclosure.
+
+## Trim bit nets shorted together (LVS)
+
+The inverters below channel G and the switch row above it both brought their gates into channel G on Metal2. Where an inverter's gate and a switch's gate had nearly the same x, the two Metal2 wires overlapped, shorting trima1 to trima2 and more, and DRC showed M2.b there. Fix: the inverters' gates go up on Metal4 (a via stack at the gate), the switch row's stay on Metal2. The stack's 0.3 um square pads then failed the Metal2 and Metal3 minimum area (M2.d, M3.d: 0.09 against 0.144 um2); they are 0.3 by 0.5 um now.
+
+## TopMetal1 spacing at the TopVia2 pads (TM1.b)
+
+The four TopMetal1 risers that join each bridge node's two TopMetal2 bars were on a 3.4 um pitch: 1.76 um between 1.64 um wires, but only 1.63 um where a 1.9 um TopVia2 pad widens one. Fix: a 3.6 um pitch.
+
+## The vcm tongue of the Metal4 shield (M4.b and an open)
+
+The Metal4 tongue from the shield plane down to the vcm drop started 0.05 um above the drop's end, leaving a gap. Fix: the tongue starts at the drop's via.
+
+## Bit-net coupling to the summing nodes above 0.05 fF
+
+The first extraction gave 0.117 fF from trima6 to sap (and 0.055 fF from trima5): the selection switch's summing-node column sat between its two fingers, its Metal1 strip ran the full finger width 0.06 um from the poly edge, and its neck to the via ran on along the gate. A device alone gives about 0.014 fF per 4 um finger edge; the rest came from the routing. Fix, for the selection switches of 1 um and wider: contacts over the middle 25% of the finger (diffcov 25), the summing node on the outer columns of the two-finger switch, and the summing node leaves its column sideways, away from the gate, before it turns up on Metal2. The largest coupling is now 0.040 fF (trima6 to sap and the same for the other three arrays), the 0.5 um switches 0.034 fF.
