@@ -49,9 +49,14 @@ proc pin {net layer x y} {
 # ---------------------------------------------------------------
 # channels: one Metal3 track per net, spanning its connections
 # ---------------------------------------------------------------
+# a "-" leaves a free track, to keep sensitive nets apart; returns the top track's y
 proc channel {name y0 nets} {
     set i 0
-    foreach net $nets { set ::TRACK($name,$net) [expr {$y0 + 0.42 * $i}]; incr i }
+    foreach net $nets {
+        if {$net ne "-"} { set ::TRACK($name,$net) [expr {$y0 + 0.42 * $i}] }
+        incr i
+    }
+    return [expr {$y0 + 0.42 * ($i - 1)}]
 }
 # a vertical wire on layer from (x, y) to the track of net in channel ch
 proc reach {ch net layer x y} {
@@ -74,14 +79,18 @@ set A {ap bp an bn}
 set PATH {ap a bp b an a bn b}
 set ROWS {}
 foreach X $A { for {set k 0} {$k < 7} {incr k} { lappend UNETS u$k$X } }
-channel J 1.0 [list avss avdd {*}[lmap k {0 1 2 3 4 5 6} {set _ tba$k}] {*}[lmap k {0 1 2 3 4 5 6} {set _ tbb$k}]]
-channel G 12.3 [concat [lmap k {0 1 2 3 4 5 6} {set _ trima$k}] [lmap k {0 1 2 3 4 5 6} {set _ tba$k}] \
+set top [channel J 1.0 [list avss avdd {*}[lmap k {0 1 2 3 4 5 6} {set _ tba$k}] {*}[lmap k {0 1 2 3 4 5 6} {set _ tbb$k}]]]
+set YI [expr {$top + 2.7}]   ;# active centre of the inverter row
+set top [channel G [expr {$YI + 2.3}] [concat [lmap k {0 1 2 3 4 5 6} {set _ trima$k}] [lmap k {0 1 2 3 4 5 6} {set _ tba$k}] \
                        [lmap k {0 1 2 3 4 5 6} {set _ trimb$k}] [lmap k {0 1 2 3 4 5 6} {set _ tbb$k}] \
-                       bpa bpb ss gap gan gbp gbn]
-channel U 34.3 [concat avss $UNETS vcm sap sbp san sbn xap xbp xan xbn shp shn vcmi vinp vinn \
-                       tap1 tap2 cfap tbp1 tbp2 cfbp tan1 tan2 cfan tbn1 tbn2 cfbn]
-set YA 30.3   ;# active centre of the switch row
-set YI 10.0   ;# active centre of the inverter row
+                       bpa bpb ss gap gan gbp gbn]]
+set YA [expr {$top + 3.7}]   ;# active centre of the switch row
+# Channel U: the nets of the sampling network lowest, nearest the switches, so that
+# their wires are short; the summing nodes apart; the trim unit nets on top, where only
+# the array's drops and the trim switches reach them
+set top [channel U [expr {$YA + 4.5}] [concat vinp - tap1 tap2 cfap - tbp1 tbp2 cfbp - vinn - \
+                       tan1 tan2 cfan - tbn1 tbn2 cfbn - - sap - - sbp - - san - - sbn - - \
+                       shp shn vcmi - xap - xbp - xan - xbn - - vcm avss $UNETS]]
 
 # ---------------------------------------------------------------
 # transistors: a row of kit devices, S/D columns on a 0.51 um pitch
@@ -105,6 +114,10 @@ proc device {row type wtot nf d gate s {cov 100}} {
     set yc [expr {$row eq "S" ? $::YA : $::YI}]
     set sdch [expr {$row eq "S" ? "U" : "J"}]
     place $cell $x0 [expr {$yc - $sgn * 0.095}] [expr {$row eq "S" ? 0 : "v"}]
+    if {$nf >= 6} {
+        strapped $sdch $x0 $yc $w $nf $d $s
+        set nf -1
+    }
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$x0 + ($i - $nf / 2.0) * 0.51}]
         set net [expr {$i % 2 ? $s : $d}]
@@ -140,6 +153,26 @@ proc device {row type wtot nf d gate s {cov 100}} {
     }
     set ::CURSOR($row) [expr {$x0 + $half + 0.6}]
 }
+# A wide switch joins its drains on a Metal2 strap and its sources on a Metal1 strap just
+# above the device, and each strap rises once: no long parallel risers of drain and source.
+proc strapped {ch x0 yc w nf d s} {
+    set y1 [expr {$yc + $w / 2.0 + 0.35}]
+    set y2 [expr {$y1 + 0.6}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$x0 + ($i - $nf / 2.0) * 0.51}]
+        set top [expr {$i % 2 ? $y2 : $y1}]
+        rect metal1 [expr {$x-0.13}] [expr {$yc + $w / 2.0 - 0.1}] [expr {$x+0.13}] [expr {$top+0.15}]
+        if {$i % 2 == 0} { via via1 $x $y1 }
+    }
+    set xl [expr {$x0 - $nf / 2.0 * 0.51}]
+    set xr [expr {$x0 + $nf / 2.0 * 0.51}]
+    rect metal2 [expr {$xl-0.15}] [expr {$y1-0.15}] [expr {$xr+0.15}] [expr {$y1+0.15}]
+    rect metal1 [expr {$xl+0.51-0.13}] [expr {$y2-0.15}] [expr {$xr-0.51+0.13}] [expr {$y2+0.15}]
+    reach $ch $d metal2 $xl $y1
+    via via1 [expr {$xr-0.51}] $y2
+    reach $ch $s metal2 [expr {$xr-0.51}] $y2
+}
+
 # substrate or well tie ring, Metal1 on top
 proc ring {type x1 y1 x2 y2 {t 0.3}} {
     rect $type $x1 $y1 $x2 [expr {$y1+$t}]
@@ -153,7 +186,7 @@ proc ring {type x1 y1 x2 y2 {t 0.3}} {
 # ---------------------------------------------------------------
 set P 3.8                    ;# unit pitch
 set AX 2.0                   ;# lower left of the array
-set AY 59.0
+set AY [expr {$top + 2.0}]
 set unit [magic::gencell_makecell sg13g2::cap_cmim w 2 l 2]
 proc ux {c} { return [expr {$::AX + $c * $::P + 1.6}] }
 proc uy {r} { return [expr {$::AY + $r * $::P + 1.6}] }
@@ -359,6 +392,7 @@ reach U vcm metal4 [expr {$xd + 1.0}] [expr {$PYC(-1) - 6.0}]
 # ---------------------------------------------------------------
 # switch row: trim switches under the trim array, sampling switches under the plates
 # ---------------------------------------------------------------
+# trim switches under the trim array, so that no CF wire crosses a unit net
 set CURSOR(S) 3.0
 foreach X $A {
     set bit [expr {[string index $X 0] eq "a" ? "trima" : "trimb"}]
@@ -373,12 +407,13 @@ foreach X $A {
         device S nmos $w $nf u$k$X $inv$k avss
     }
 }
+# bridge resets beside the bridge capacitors' lanes, sampling switches under the plates
 set CURSOR(S) [expr {max($CURSOR(S), $XV - 6.0)}]
 foreach X $A {
     set bp [expr {[string index $X 0] eq "a" ? "bpa" : "bpb"}]
     device S nmos 2 1 x$X $bp sh[string index $X 1]
 }
-set CURSOR(S) [expr {$PX + 2.0}]
+set CURSOR(S) [expr {max($CURSOR(S), $PX + 2.0)}]
 foreach X {ap an bp bn} {
     set side [string index $X 1]
     set vin [expr {$side eq "p" ? "vinp" : "vinn"}]
@@ -390,9 +425,9 @@ foreach X {ap an bp bn} {
 device S nmos 48 12 shp ss vcmi
 device S nmos 48 12 shn ss vcmi
 set SEND $CURSOR(S)
-ring psc 1.0 [expr {$YA-3.15}] [expr {$SEND+1.0}] [expr {$YA+3.3}]
-via via1 1.6 [expr {$YA+3.15}]
-reach U avss metal2 1.6 [expr {$YA+3.15}]
+ring psc 1.0 [expr {$YA-3.15}] [expr {$SEND+1.0}] [expr {$YA+3.8}]
+via via1 1.6 [expr {$YA+3.65}]
+reach U avss metal2 1.6 [expr {$YA+3.65}]
 
 # ---------------------------------------------------------------
 # bit inverters: NMOS in a substrate ring, PMOS in a well ring
