@@ -70,4 +70,6 @@ Run the tests and the whole sign-off, as CI does:
 make test
 ```
 
+The drawn core, thurs_core, is built by `make layout` from its Magic script `layout/thurs_core.tcl` into `build/gds/` (`make test` builds it first), and `signoff/thurs_core.toml` signs it off alone: DRC, LVS, the trim bench on its extracted netlist and the bit-net coupling of DR-13. `make png` draws `doc/thurs_core_layout.png`. Every bench of `signoff/thurs.toml` simulates the core's extracted netlist.
+
 One bench at one corner is `make bench BENCH=stability CORNER=ss_hot`. The tools needed are ngspice, signoff, GNU make, Python 3 with the packages in `requirements.txt`, and the IHP SG13G2 kit under `PDK_ROOT`.

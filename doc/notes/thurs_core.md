@@ -29,3 +29,19 @@ The Metal4 tongue from the shield plane down to the vcm drop started 0.05 um abo
 ## Bit-net coupling to the summing nodes above 0.05 fF
 
 The first extraction gave 0.117 fF from trima6 to sap (and 0.055 fF from trima5): the selection switch's summing-node column sat between its two fingers, its Metal1 strip ran the full finger width 0.06 um from the poly edge, and its neck to the via ran on along the gate. A device alone gives about 0.014 fF per 4 um finger edge; the rest came from the routing. Fix, for the selection switches of 1 um and wider: contacts over the middle 25% of the finger (diffcov 25), the summing node on the outer columns of the two-finger switch, and the summing node leaves its column sideways, away from the gate, before it turns up on Metal2. The largest coupling is now 0.040 fF (trima6 to sap and the same for the other three arrays), the 0.5 um switches 0.034 fF.
+
+## Summing-node wiring of 173 fF
+
+The first layout that passed gave each summing node about 173 fF of wiring: sap had 48 fF to sbp and 44 fF to vcm from neighbouring tracks that ran the whole 350 um of channel U, and 28 fF to shp from the bottom-plate switch's ten drain and source risers running side by side up to their tracks. The input switches' risers likewise put 42 fF between vinp and cfap. Fix: channel U holds the sampling network's nets lowest, nearest the switch row, so their risers are short; each summing node has two free tracks on either side; the switches of six or more fingers join their drains on a Metal2 strap and their sources on a Metal1 strap just above the device, with one riser each. Each summing node now has about 87 fF, of which about 26 fF to avss (mostly the substrate under the Metal5 bottom plates and tracks) and 12 fF to its own CF and CS plates; vinp to cfap fell to 8.5 fF.
+
+## Trim step 0.049% and not monotonic, from CF wires crossing unit nets
+
+Moving the trim switches under the plates, to shorten the summing-node tracks, made the unit nets run under the plates, where the CF plates' Metal4 drops crossed them and the unit nets' risers crossed the CF tracks: about 0.05 fF from cfap to each unit net and 0.16 fF to u6ap. A unit net is at the summing node when selected, so that coupling adds to CF unattenuated by the bridge; at the 63 to 64 step it was 0.14 fF against 0.31 fF for one step, and the trim bench gave a step of 0.049% with the gain no longer monotonic. Fix: the trim switches stay under the trim array and the unit-net tracks stay on top of channel U, where no CF wire reaches; the extracted coupling from every CF net to every unit net is zero, and the step is back to 0.035%.
+
+## Latch-up spacing of the switch row (LU.b)
+
+Shortening the switch row's substrate ring to the sampling switches left the trim switches more than 20 um from a substrate tie. Fix: the ring runs the whole row again.
+
+## A neighbour's drain raising bit-net coupling
+
+With the bottom-plate switch placed right beside the smallest selection switch, trima0 to san rose from 0.034 fF to 0.053 fF. Fix: 4 um between the two gave 0.038 fF. The trim switches have since moved back under the array, away from the sampling switches, and trima0 to san is 0.034 fF; the largest is 0.040 fF (trima6 and trimb6).
