@@ -18,7 +18,9 @@ def test_known_answer():
     farads, bit, node = worst_coupling(read_capacitors(text))
     assert farads == pytest.approx(3.968e-17)
     assert (bit, node) == ("trima6", "sap")
-    assert report(text)[-1] == "coupling_ff = 0.03968"
+    lines = report(text)
+    assert lines[-1] == "coupling_ff = 0.03968"
+    assert "# trima6  0.0397  0.0000  0.0000  0.0000" in lines
 
 
 @pytest.mark.parametrize("line", ["C1 sap tba3 7e-17", "C1 tba3 sap 7e-17"])

@@ -114,14 +114,10 @@ def report(text):
     capacitors = read_capacitors(text)
     farads, a, b = worst_coupling(capacitors)
     pairs = couplings(capacitors, BIT_NETS, SUM_NETS)
-    lines = []
+    lines = ["# coupling in fF from each bit net to " + ", ".join(SUM_NETS)]
     for bit in BIT_NETS:
-        mine = {s: f for (n, s), f in pairs.items() if n == bit}
-        if mine:
-            net = max(mine, key=mine.get)
-            lines.append(f"# {bit} to {net}: {mine[net] * 1e15:.4f} fF")
-        else:
-            lines.append(f"# {bit}: no coupling to a summing node")
+        values = "  ".join(f"{pairs.get((bit, node), 0.0) * 1e15:.4f}" for node in SUM_NETS)
+        lines.append(f"# {bit:7} {values}")
     lines.append(f"# largest: {a} to {b}" if a else "# largest: none")
     lines.append(f"coupling_ff = {farads * 1e15:.5g}")
     return lines
