@@ -33,10 +33,10 @@ png: layout
 	$${PYTHON_EXE:-python3} layout/png.py $(CORE_GDS) doc/thurs_core_layout.png
 
 # One bench at one corner, e.g. make bench BENCH=stability CORNER=ss_hot
-bench:
+bench: layout
 	signoff sim signoff/thurs.toml $(BENCH) --corner $(CORNER)
 
-stage:
+stage: layout
 	signoff sim signoff/thurs.toml stage --corner $(CORNER) --samples 0
 
 # Design-review benches, recorded in doc/design_review.rst
