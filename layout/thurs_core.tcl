@@ -69,7 +69,12 @@ proc reach {ch net layer x y} {
 proc draw_tracks {} {
     foreach key [array names ::TAPS] {
         lassign [split $key ,] ch net
+        lappend ends($ch) {*}$::TAPS($key)
+    }
+    foreach key [array names ::TAPS] {
+        lassign [split $key ,] ch net
         set xs [lsort -real $::TAPS($key)]
+        if {[string match *#* $net]} { set xs [lsort -real $ends($ch)] }
         set y $::TRACK($key)
         rect metal3 [expr {[lindex $xs 0]-0.45}] [expr {$y-0.1}] [expr {[lindex $xs end]+0.15}] [expr {$y+0.1}]
     }
@@ -88,9 +93,11 @@ set YA [expr {$top + 3.7}]   ;# active centre of the switch row
 # Channel U: the nets of the sampling network lowest, nearest the switches, so that
 # their wires are short; the summing nodes apart; the trim unit nets on top, where only
 # the array's drops and the trim switches reach them
+# (avss#N: full-length avss shields)
 set top [channel U [expr {$YA + 4.5}] [concat vinp - tap1 tap2 cfap - tbp1 tbp2 cfbp - vinn - \
-                       tan1 tan2 cfan - tbn1 tbn2 cfbn - - sap - - sbp - - san - - sbn - - \
-                       shp shn vcmi - xap - xbp - xan - xbn - - vcm avss $UNETS]]
+                       tan1 tan2 cfan - tbn1 tbn2 cfbn - avss#1 - - - sap - - - - sbp - - - - \
+                       san - - - - sbn - - - avss#2 - shp shn vcmi - xap - xbp - xan - xbn - - \
+                       vcm avss $UNETS]]
 
 # ---------------------------------------------------------------
 # transistors: a row of kit devices, S/D columns on a 0.51 um pitch
@@ -310,8 +317,9 @@ foreach X $A {
     place $bridge [expr {$XB + 3.2235}] $yb
     via via5 $xv $yb
     rect metal5 $xv [expr {$yb-0.4}] $XB [expr {$yb+0.4}]
-    set lx [expr {$LANE0 + 2 * $a * 0.8}]
-    set lc [expr {$lx + 0.8}]
+    # lanes by path, x cf cf x: no CF wire beside the other path's bridge node
+    set lx [expr {$LANE0 + 0.8 * [dict get {ap 0 an 3 bp 5 bn 8} $X]}]
+    set lc [expr {$LANE0 + 0.8 * [dict get {ap 1 an 2 bp 6 bn 7} $X]}]
     rect metal5 [expr {$XB+6.4}] [expr {$yb-1.9}] [expr {$lx+0.15}] [expr {$yb-1.1}]
     via via4 $lx [expr {$yb-1.5}]
     reach U x$X metal4 $lx [expr {$yb-1.5}]
@@ -325,7 +333,7 @@ foreach X $A {
 # ---------------------------------------------------------------
 # CS and CF plates: 2 rows of 8 inside a ring of dummies
 # ---------------------------------------------------------------
-set PX [expr {$LANE0 + 8 * 0.8 + 3.0}]
+set PX [expr {$LANE0 + 9 * 0.8 + 3.0}]
 set PY $AY
 set cs [magic::gencell_makecell sg13g2::cap_cmim w 12.86 l 12.86]
 set cf2 [magic::gencell_makecell sg13g2::cap_cmim w 12.33 l 12.33]
@@ -457,6 +465,8 @@ foreach p {a b} {
 }
 reach J avss metal4 0.5 $TRACK(U,avss)
 reach U avss metal4 0.5 $TRACK(U,avss)
+reach U avss#1 metal4 0.5 $TRACK(U,avss#1)
+reach U avss#2 metal4 0.5 $TRACK(U,avss#2)
 draw_tracks
 
 # ---------------------------------------------------------------
