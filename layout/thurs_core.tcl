@@ -344,14 +344,15 @@ set PYC(-1) [expr {$PY + 7.03}]
 set PYC(0) [expr {$PYC(-1) + 19.06}]
 set PYC(1) [expr {$PYC(0) + 17.06}]
 set PYC(2) [expr {$PYC(1) + 17.06}]
-# p side: row 0 A.cs1 B.cf1 A.cf2 B.cs2, row 1 B.cs1 A.cf1 B.cf2 A.cs2; n side mirrored
-set PAT(0) {A cs1 B cf1 A cf2 B cs2}
-set PAT(1) {B cs1 A cf1 B cf2 A cs2}
-for {set i 0} {$i < 2} {incr i} {
-    for {set j 0} {$j < 8} {incr j} {
-        set m [expr {$j < 4 ? $j : 7 - $j}]
-        lassign [lrange $PAT($i) [expr {2*$m}] [expr {2*$m+1}]] path el
-        set X [expr {$j < 4 ? ($path eq "A" ? "ap" : "bp") : ($path eq "A" ? "an" : "bn")}]
+# Columns A B B A on the p side, mirrored on the n side; each column holds one path,
+# CS in one row and CF in the other, so A and B share one centroid in both axes.
+# A row-1 plate drops into the gap it shares with a column of its own path, so no
+# drop runs beside the other path's summing node (that coupling reads as a residue error).
+set COLS {{A cs1 cf1} {B cs1 cf1} {B cf2 cs2} {A cf2 cs2}}
+for {set j 0} {$j < 8} {incr j} {
+    lassign [lindex $COLS [expr {$j < 4 ? $j : 7 - $j}]] path el0 el1
+    set X [expr {$j < 4 ? ($path eq "A" ? "ap" : "bp") : ($path eq "A" ? "an" : "bn")}]
+    foreach i {0 1} el [list $el0 $el1] {
         set top [dict get [list cs1 t${X}1 cs2 t${X}2 cf1 cf$X cf2 cf$X] $el]
         set xc [px $j]; set yc $PYC($i)
         place [expr {$el eq "cf2" ? $cf2 : $cs}] $xc $yc
@@ -366,18 +367,25 @@ for {set i 0} {$i < 2} {incr i} {
             rect metal5 [expr {$xc+2.7}] [expr {$yc-$h+0.1}] [expr {$xc+3.3}] [expr {$yc-7.03-3.2}]
             via via4 [expr {$xc+3}] [expr {$yc-7.03-3.0}]
             reach U s$X metal4 [expr {$xc+3}] [expr {$yc-7.03-3.0}]
-        } else {
-            # tabs right into the gap between columns
-            set xr [expr {$xc + 7.03}]
-            rect metal6 [expr {$xc+$h-1.0}] [expr {$yc+2.18}] [expr {$xr+2.0}] [expr {$yc+3.82}]
-            via via5 [expr {$xr+2.0}] [expr {$yc+3}]
-            rect metal5 [expr {$xr+1.7}] [expr {$yc+3.3}] [expr {$xr+2.3}] [expr {$yc+1.85}]
-            via via4 [expr {$xr+2.0}] [expr {$yc+2.0}]
-            reach U $top metal4 [expr {$xr+2.0}] [expr {$yc+2.0}]
-            rect metal5 [expr {$xc+$h-0.1}] [expr {$yc-3.3}] [expr {$xr+3.3}] [expr {$yc-2.7}]
-            via via4 [expr {$xr+3.0}] [expr {$yc-3.0}]
-            reach U s$X metal4 [expr {$xr+3.0}] [expr {$yc-3.0}]
+            continue
         }
+        # tabs sideways into the gap: odd columns to the right, near side of the gap,
+        # even columns to the left, far side, at other heights
+        if {$j % 2} {
+            set s 1; set edge [expr {$xc + 7.03}]; set ytop [expr {$yc+0.5}]; set ybot [expr {$yc-2.0}]
+        } else {
+            set s -1; set edge [expr {$xc - 7.03}]; set ytop [expr {$yc+4.5}]; set ybot [expr {$yc-5.0}]
+        }
+        set xt [expr {$edge + $s * 2.0}]
+        set xs [expr {$edge + $s * 1.0}]
+        rect metal6 [expr {$xc + $s * ($h - 1.0)}] [expr {$ytop-0.82}] $xt [expr {$ytop+0.82}]
+        via via5 $xt $ytop
+        rect metal5 [expr {$xt-0.3}] [expr {$ytop+0.3}] [expr {$xt+0.3}] [expr {$ytop-1.15}]
+        via via4 $xt [expr {$ytop-1.0}]
+        reach U $top metal4 $xt [expr {$ytop-1.0}]
+        rect metal5 [expr {$xc + $s * ($h - 0.1)}] [expr {$ybot-0.3}] [expr {$xs + $s * 0.3}] [expr {$ybot+0.3}]
+        via via4 $xs $ybot
+        reach U s$X metal4 $xs $ybot
     }
 }
 # dummy ring of plates on vcm
