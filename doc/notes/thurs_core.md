@@ -48,4 +48,4 @@ With the bottom-plate switch placed right beside the smallest selection switch, 
 
 ## Cross-path couplings that only the stage sees
 
-The trim bench holds the sampling path's nodes still, so it cannot see a coupling from the sampling path's top plates or inputs, which follow vin, into the amplifying path's summing node. In the stage the level of the next sample reaches those nodes 3 ns into the amplify phase, and the bench's level orders make that change about minus twice the held level, so the injected charge reads as a gain error of the amplifying path: about 0.2% per fF of differential coupling (C over CF of 500 fF, twice). The first stage run on the extracted core (the layout before the avss shields) picked path B 0.77% low against 0.14% on the schematic; its couplings summed, same-side minus opposite-side, gave 2.5 fF for B and -0.9 fF for A, which matches the 0.63% difference. Two layout causes were asymmetric and are gone: cfbn ran 1.3 um below sap for about 150 um (3.7 fF), and sbn ran beside shp (5.3 fF); avss shields now run the length of channel U on either side of the summing-node tracks. The bridge lanes were ordered x cf x cf by array, putting each CF lane beside the other path's bridge node (3.7 fF and 4.3 fF); they are grouped by path now. What is left, about 1.0 to 1.3 fF per summing node, comes from the common-centroid plates themselves: each plate's drops run down the column gaps beside the other path's plates (tbp1 to sap is 0.07 fF from the plate and tab, 0.30 fF from its drop beside the plates, and 0.26 fF from the drop across channel U). Wider gaps (8 um) and Metal5 shields in the gaps changed it by under 10%.
+The trim bench holds the sampling path's nodes still, so it cannot see a coupling from the sampling path's top plates or inputs, which follow vin, into the amplifying path's summing node. In the stage the level of the next sample reaches those nodes 3 ns into the amplify phase, and the bench's level orders make that change about minus twice the held level, so the injected charge reads as a gain error of the amplifying path: about 0.2% per fF of differential coupling (C over CF of 500 fF, twice). The first stage run on the extracted core (the layout before the avss shields) picked path B 0.77% low against 0.14% on the schematic; its couplings summed, same-side minus opposite-side, gave 2.5 fF for B and -0.9 fF for A, which matches the 0.63% difference. Two layout causes were asymmetric and are gone: cfbn ran 1.3 um below sap for about 150 um (3.7 fF), and sbn ran beside shp (5.3 fF); avss shields now run the length of channel U on either side of the summing-node tracks. The bridge lanes were ordered x cf x cf by array, putting each CF lane beside the other path's bridge node (3.7 fF and 4.3 fF); they are grouped by path now. That left about 1.0 to 1.3 fF per summing node, and the stage at ss_cold still gave 1.8 LSB of residue error, correlated with D and of opposite sign on the two paths: at the start of each amplify phase the other path's CS top plates step from the references back to vin. It came from the checkerboard of plates: each plate's drops ran down the column gaps beside the other path's plates (tbp1 to sap was 0.07 fF from the plate and tab, 0.30 fF from its drop beside the plates, and 0.26 fF from the drop across channel U). Wider gaps (8 um) and Metal5 shields in the gaps changed it by under 10%. Fix: the plates stand in columns A B B A on each side (mirrored on the n side), each column holding one path's CS in one row and CF in the other, so the two paths still share one centroid in both axes; each upper plate drops into the gap it shares with a column of its own path. The sampling-path-to-summing-node coupling is now 0.30 to 0.39 fF on the same side and 0.17 to 0.40 fF on the opposite side, every single pair at most 0.14 fF.
