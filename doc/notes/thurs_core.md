@@ -49,3 +49,21 @@ With the bottom-plate switch placed right beside the smallest selection switch, 
 ## Cross-path couplings that only the stage sees
 
 The trim bench holds the sampling path's nodes still, so it cannot see a coupling from the sampling path's top plates or inputs, which follow vin, into the amplifying path's summing node. In the stage the level of the next sample reaches those nodes 3 ns into the amplify phase, and the bench's level orders make that change about minus twice the held level, so the injected charge reads as a gain error of the amplifying path: about 0.2% per fF of differential coupling (C over CF of 500 fF, twice). The first stage run on the extracted core (the layout before the avss shields) picked path B 0.77% low against 0.14% on the schematic; its couplings summed, same-side minus opposite-side, gave 2.5 fF for B and -0.9 fF for A, which matches the 0.63% difference. Two layout causes were asymmetric and are gone: cfbn ran 1.3 um below sap for about 150 um (3.7 fF), and sbn ran beside shp (5.3 fF); avss shields now run the length of channel U on either side of the summing-node tracks. The bridge lanes were ordered x cf x cf by array, putting each CF lane beside the other path's bridge node (3.7 fF and 4.3 fF); they are grouped by path now. That left about 1.0 to 1.3 fF per summing node, and the stage at ss_cold still gave 1.8 LSB of residue error, correlated with D and of opposite sign on the two paths: at the start of each amplify phase the other path's CS top plates step from the references back to vin. It came from the checkerboard of plates: each plate's drops ran down the column gaps beside the other path's plates (tbp1 to sap was 0.07 fF from the plate and tab, 0.30 fF from its drop beside the plates, and 0.26 fF from the drop across channel U). Wider gaps (8 um) and Metal5 shields in the gaps changed it by under 10%. Fix: the plates stand in columns A B B A on each side (mirrored on the n side), each column holding one path's CS in one row and CF in the other, so the two paths still share one centroid in both axes; each upper plate drops into the gap it shares with a column of its own path. The sampling-path-to-summing-node coupling is now 0.30 to 0.39 fF on the same side and 0.17 to 0.40 fF on the opposite side, every single pair at most 0.14 fF.
+
+## The stage on the extracted core
+
+One stage run at ss_cold (`signoff sim signoff/thurs.toml stage --corner ss_cold --samples 0`), the same on the schematic core, and one at tt, all on the final layout:
+
+| | schematic, ss_cold | extracted, ss_cold | extracted, tt |
+|---|---|---|---|
+| picked codes A, B | 64, 61 | 69, 61 | 71, 62 |
+| gain error after trim (%) | 0.053 | 0.079 | 0.063 |
+| gain difference A to B (%) | 0.069 | 0.101 | 0.063 |
+| offset difference (mV) | 0.006 | 0.124 | 0.232 |
+| residue error (LSB) | 0.238 | 1.452 | 1.213 |
+| power (mW) | 1.011 | 1.015 | 1.370 |
+| CPU time | 17 min 53 s | 23 min 3 s | 22 min 56 s |
+
+An earlier run of the extracted core at ss_cold, on the same number of elements, took 18 min 39 s; the machine was shared, so the extracted core costs somewhere between 4% and 29% more CPU than the schematic one.
+
+The residue error is what the layout costs. To tell its parts apart, the stage ran at ss_cold twice more on edited copies of the extracted netlist (signoff's `extracted = path`): without any capacitor on a summing node it gave 0.77 LSB, with only the summing nodes' capacitors (and the quiet unit, bit, vcm and supply nets, to keep half of Magic's capacitance) 0.59 LSB. Neither part alone explains the 1.45 LSB. Path B's errors follow D in every run, -0.7 to -0.9 mV at D = +1 and +0.7 to +0.9 mV at D = -1 (the schematic has the same sign at a third of the size, the pending row on path B at ff_hot), so the added capacitance on the summing nodes (about 85 fF each, from 0) and on the CS top plates enlarges an error that the DAC switching already has. Path A's largest errors are on its first two samples (-2.25 mV and -1.08 mV at ss_cold).
