@@ -1,0 +1,69 @@
+# thurs_core layout notes
+
+The core is drawn by `layout/thurs_core.tcl` (`make layout`, about 4 s) from the kit's Magic generators. Each failure met on the way, with its cause and fix.
+
+## Labels that land on a via are not ports
+
+Magic moved every port label that sat on a track's first via from metal3 to via2 ("Moving label ... from metal3 to via2"), so its GDS text went to the via layer and signoff found no label on a metal shape. A label on a shape that is only in a subcell fails the same way ("the port c has no label on a drawn shape of the top cell"). Fix: every track runs 0.45 um past its first connection, and the label sits 0.3 um left of that via, on the track's own Metal3 in the top cell.
+
+## Metal1 notch between a narrow neck and a via pad (M1.b, 936 places)
+
+The first source and drain connections left the generator's 0.26 um Metal1 strip through a 0.16 um neck to a 0.3 um via pad above the active. Where the strip ended less than 0.18 um below the pad, the strip's top edge and the pad's bottom edge faced each other as a notch; the gate connection had the same notch between the 0.16 um gate bar and a 0.3 um pad below it. Fix: the neck is as wide as the strip (0.26 um) and the gate extension as wide as its pad (0.3 um); where a neck is kept (selection switches, below) it is longer than 0.18 um.
+
+## Metal3 via pads wider than a track (M3.b, 646 places)
+
+Tracks are 0.2 um wide on a 0.42 um pitch. Square 0.3 um via pads on them left 0.17 um to the next track. Fix: a via on a track has Metal3 0.2 um across the track and 0.3 um along it, and the vertical wire 0.2 um across and 0.3 um along itself, which meets both the 0.005 um side and the 0.05 um end-cap enclosure.
+
+## Trim bit nets shorted together (LVS)
+
+The inverters below channel G and the switch row above it both brought their gates into channel G on Metal2. Where an inverter's gate and a switch's gate had nearly the same x, the two Metal2 wires overlapped, shorting trima1 to trima2 and more, and DRC showed M2.b there. Fix: the inverters' gates go up on Metal4 (a via stack at the gate), the switch row's stay on Metal2. The stack's 0.3 um square pads then failed the Metal2 and Metal3 minimum area (M2.d, M3.d: 0.09 against 0.144 um2); they are 0.3 by 0.5 um now.
+
+## TopMetal1 spacing at the TopVia2 pads (TM1.b)
+
+The four TopMetal1 risers that join each bridge node's two TopMetal2 bars were on a 3.4 um pitch: 1.76 um between 1.64 um wires, but only 1.63 um where a 1.9 um TopVia2 pad widens one. Fix: a 3.6 um pitch.
+
+## The vcm tongue of the Metal4 shield (M4.b and an open)
+
+The Metal4 tongue from the shield plane down to the vcm drop started 0.05 um above the drop's end, leaving a gap. Fix: the tongue starts at the drop's via.
+
+## Bit-net coupling to the summing nodes above 0.05 fF
+
+The first extraction gave 0.117 fF from trima6 to sap (and 0.055 fF from trima5): the selection switch's summing-node column sat between its two fingers, its Metal1 strip ran the full finger width 0.06 um from the poly edge, and its neck to the via ran on along the gate. A device alone gives about 0.014 fF per 4 um finger edge; the rest came from the routing. Fix, for the selection switches of 1 um and wider: contacts over the middle 25% of the finger (diffcov 25), the summing node on the outer columns of the two-finger switch, and the summing node leaves its column sideways, away from the gate, before it turns up on Metal2. The largest coupling is now 0.040 fF (trima6 to sap and the same for the other three arrays), the 0.5 um switches 0.034 fF.
+
+## Summing-node wiring of 173 fF
+
+The first layout that passed gave each summing node about 173 fF of wiring: sap had 48 fF to sbp and 44 fF to vcm from neighbouring tracks that ran the whole 350 um of channel U, and 28 fF to shp from the bottom-plate switch's ten drain and source risers running side by side up to their tracks. The input switches' risers likewise put 42 fF between vinp and cfap. Fix: channel U holds the sampling network's nets lowest, nearest the switch row, so their risers are short; each summing node has two free tracks on either side; the switches of six or more fingers join their drains on a Metal2 strap and their sources on a Metal1 strap just above the device, with one riser each. Each summing node now has about 87 fF, of which about 26 fF to avss (mostly the substrate under the Metal5 bottom plates and tracks) and 12 fF to its own CF and CS plates; vinp to cfap fell to 8.5 fF.
+
+## Trim step 0.049% and not monotonic, from CF wires crossing unit nets
+
+Moving the trim switches under the plates, to shorten the summing-node tracks, made the unit nets run under the plates, where the CF plates' Metal4 drops crossed them and the unit nets' risers crossed the CF tracks: about 0.05 fF from cfap to each unit net and 0.16 fF to u6ap. A unit net is at the summing node when selected, so that coupling adds to CF unattenuated by the bridge; at the 63 to 64 step it was 0.14 fF against 0.31 fF for one step, and the trim bench gave a step of 0.049% with the gain no longer monotonic. Fix: the trim switches stay under the trim array and the unit-net tracks stay on top of channel U, where no CF wire reaches; the extracted coupling from every CF net to every unit net is zero, and the step is back to 0.035%.
+
+## Latch-up spacing of the switch row (LU.b)
+
+Shortening the switch row's substrate ring to the sampling switches left the trim switches more than 20 um from a substrate tie. Fix: the ring runs the whole row again.
+
+## A neighbour's drain raising bit-net coupling
+
+With the bottom-plate switch placed right beside the smallest selection switch, trima0 to san rose from 0.034 fF to 0.053 fF. Fix: 4 um between the two gave 0.038 fF. The trim switches have since moved back under the array, away from the sampling switches, and trima0 to san is 0.034 fF; the largest is 0.040 fF (trima6 and trimb6).
+
+## Cross-path couplings that only the stage sees
+
+The trim bench holds the sampling path's nodes still, so it cannot see a coupling from the sampling path's top plates or inputs, which follow vin, into the amplifying path's summing node. In the stage the level of the next sample reaches those nodes 3 ns into the amplify phase, and the bench's level orders make that change about minus twice the held level, so the injected charge reads as a gain error of the amplifying path: about 0.2% per fF of differential coupling (C over CF of 500 fF, twice). The first stage run on the extracted core (the layout before the avss shields) picked path B 0.77% low against 0.14% on the schematic; its couplings summed, same-side minus opposite-side, gave 2.5 fF for B and -0.9 fF for A, which matches the 0.63% difference. Two layout causes were asymmetric and are gone: cfbn ran 1.3 um below sap for about 150 um (3.7 fF), and sbn ran beside shp (5.3 fF); avss shields now run the length of channel U on either side of the summing-node tracks. The bridge lanes were ordered x cf x cf by array, putting each CF lane beside the other path's bridge node (3.7 fF and 4.3 fF); they are grouped by path now. That left about 1.0 to 1.3 fF per summing node, and the stage at ss_cold still gave 1.8 LSB of residue error, correlated with D and of opposite sign on the two paths: at the start of each amplify phase the other path's CS top plates step from the references back to vin. It came from the checkerboard of plates: each plate's drops ran down the column gaps beside the other path's plates (tbp1 to sap was 0.07 fF from the plate and tab, 0.30 fF from its drop beside the plates, and 0.26 fF from the drop across channel U). Wider gaps (8 um) and Metal5 shields in the gaps changed it by under 10%. Fix: the plates stand in columns A B B A on each side (mirrored on the n side), each column holding one path's CS in one row and CF in the other, so the two paths still share one centroid in both axes; each upper plate drops into the gap it shares with a column of its own path. The sampling-path-to-summing-node coupling is now 0.30 to 0.39 fF on the same side and 0.17 to 0.40 fF on the opposite side, every single pair at most 0.14 fF.
+
+## The stage on the extracted core
+
+One stage run at ss_cold (`signoff sim signoff/thurs.toml stage --corner ss_cold --samples 0`), the same on the schematic core, and one at tt, all on the final layout:
+
+| | schematic, ss_cold | extracted, ss_cold | extracted, tt |
+|---|---|---|---|
+| picked codes A, B | 64, 61 | 69, 61 | 71, 62 |
+| gain error after trim (%) | 0.053 | 0.079 | 0.063 |
+| gain difference A to B (%) | 0.069 | 0.101 | 0.063 |
+| offset difference (mV) | 0.006 | 0.124 | 0.232 |
+| residue error (LSB) | 0.238 | 1.452 | 1.213 |
+| power (mW) | 1.011 | 1.015 | 1.370 |
+| CPU time | 17 min 53 s | 23 min 3 s | 22 min 56 s |
+
+An earlier run of the extracted core at ss_cold, on the same number of elements, took 18 min 39 s; the machine was shared, so the extracted core costs somewhere between 4% and 29% more CPU than the schematic one.
+
+The residue error is what the layout costs. To tell its parts apart, the stage ran at ss_cold twice more on edited copies of the extracted netlist (signoff's `extracted = path`): without any capacitor on a summing node it gave 0.77 LSB, with only the summing nodes' capacitors (and the quiet unit, bit, vcm and supply nets, to keep half of Magic's capacitance) 0.59 LSB. Neither part alone explains the 1.45 LSB. Path B's errors follow D in every run, -0.7 to -0.9 mV at D = +1 and +0.7 to +0.9 mV at D = -1 (the schematic has the same sign at a third of the size, the pending row on path B at ff_hot), so the added capacitance on the summing nodes (about 85 fF each, from 0) and on the CS top plates enlarges an error that the DAC switching already has. Path A's largest errors are on its first two samples (-2.25 mV and -1.08 mV at ss_cold).
