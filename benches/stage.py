@@ -10,43 +10,52 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from thurs.ngspice import Session, check_log, read_values  # noqa: E402
-from thurs.residue import Sample, decision_from_bits, pick_code, stage_figures, MeasurementError  # noqa: E402
+from thurs.residue import (MeasurementError, Sample, decision_from_bits, fit_paths,  # noqa: E402
+                           pair_figures, pick_code, pick_hold_difference_pct, stage_figures)
 
 # ---------------------------------------------------------------
 # Timing and levels
 # ---------------------------------------------------------------
 PERIOD_NS      = 25.0
 FIRST_EDGE_NS  = 37.5
-RESET_NS       = 30.0
 WARMUP_EDGES   = 2
+WARMUP_LEVEL   = -0.3
 INPUT_DELAY_NS = 3.0
 INPUT_RAMP_NS  = 1.0
 SETTLE_READ_NS = 0.1
 PICK_VDD       = 1.2
 PICK_TEMP      = 27.0
+TRIM_MIDDLE    = 64
 TRIM_STEP_PCT  = 0.0315
 
-# Each path gets all 16 levels, in orders that make full-scale steps on both paths
-# The first eight of each list also serve the shorter trim-pick run.
-LEVELS_A = [-0.375, 0.37, -0.05, 0.25, -0.26, 0.08, -0.2, 0.31,
-            -0.14, 0.13, -0.09, 0.19, -0.32, 0.04, -0.01, 0.0]
-LEVELS_B = [0.33, -0.34, 0.06, -0.22, 0.21, -0.07, 0.16, -0.28,
-            0.11, -0.12, 0.02, -0.17, 0.27, -0.03, -0.11, 0.105]
-PICK_SAMPLES = 16
+# Path A amplifies after even edges. Each list holds 16 levels with all three
+# decisions, and its first eight are a set of their own for the pick and for
+# mismatch seeds. The order makes each sample's predecessor, the other path's
+# residue, take both signs and nearly independent of its own level and decision,
+# so that memory cannot pass for gain or offset.
+LEVELS_A = [0.16, -0.04, -0.15, 0.34, -0.36, 0.05, 0.27, -0.24,
+            -0.31, 0.22, -0.2, 0.37, -0.135, 0.0, 0.065, 0.135]
+LEVELS_B = [-0.06, -0.35, -0.27, 0.14, 0.23, 0.03, 0.33, -0.17,
+            -0.14, 0.18, -0.02, -0.22, -0.375, 0.36, 0.06, 0.29]
+SHORT_PER_PATH = 8
 
 # Only what the measures read
-SAVED = ("save v(voutp) v(voutn) v(dh) v(dl) v(avdd) v(dvdd) v(vrefp_s) v(vrefn_s) v(vcm_s)"
+SAVED = ("save v(voutp) v(voutn) v(dh) v(dl) v(pha) v(avdd) v(dvdd) v(vrefp_s) v(vrefn_s) v(vcm_s)"
          " i(vavdd) i(vdvdd) i(vrefp_src) i(vrefn_src) i(vcm_src)")
 
+# Trap takes about a fifth fewer steps than gear here and moved no residue by more
+# than 4 uV; reltol stays at 1e-4.
+METHOD = ".option method=trap"
 
-def sample_plan():
-    """Edge index, path and level of every measured sample."""
-    plan = []
-    for index in range(2 * len(LEVELS_A)):
+
+def sample_plan(per_path):
+    """Edge, path, level and whether it is judged, warm-up edges first."""
+    plan = [(edge, "a" if edge % 2 == 0 else "b", WARMUP_LEVEL, False) for edge in range(WARMUP_EDGES)]
+    for index in range(2 * per_path):
         edge = WARMUP_EDGES + index
         path = "a" if edge % 2 == 0 else "b"
         level = (LEVELS_A if path == "a" else LEVELS_B)[index // 2]
-        plan.append((edge, path, level))
+        plan.append((edge, path, level, True))
     return plan
 
 
@@ -57,7 +66,7 @@ def edge_ns(edge):
 def input_pwl(plan):
     points = [(0.0, 0.0)]
     level = 0.0
-    for edge, _, new_level in plan:
+    for edge, _, new_level, _ in plan:
         start = edge_ns(edge - 1) + INPUT_DELAY_NS
         points += [(start, level), (start + INPUT_RAMP_NS, new_level)]
         level = new_level
@@ -76,7 +85,7 @@ def trim_params(code_a, code_b):
 # ---------------------------------------------------------------
 def write_deck(folder, plan):
     differential = input_pwl(plan)
-    trims = " ".join(trim_params(64, 64))
+    trims = " ".join(trim_params(TRIM_MIDDLE, TRIM_MIDDLE))
     lines = [
         "THURS stage residue run",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -88,7 +97,8 @@ def write_deck(folder, plan):
         f"vdiff vdiff 0 pwl({differential})",
         "vclk clk_s 0 pulse(0 {vdd} 12.5n 50p 50p 12.45n 25n)",
         f".include {ROOT / 'benches' / 'stage_start.spice'}",
-        ".option method=gear reltol=1e-4",
+        ".option reltol=1e-4",
+        METHOD,
         ".end",
     ]
     deck = folder / "stage_run.sp"
@@ -97,9 +107,9 @@ def write_deck(folder, plan):
 
 
 def transient(plan):
-    # The operating point of the switched-capacitor nodes is undefined, so the run
-    # starts from the bench's initial conditions during reset.
-    # TMAX defaults to TSTEP, which would hold every step at 20 ps.
+    # The switched-capacitor nodes have no operating point, so the run starts
+    # from the bench's initial conditions during reset. TMAX defaults to TSTEP,
+    # which would hold every step at 20 ps.
     return f"tran 20p {edge_ns(plan[-1][0] + 1) + 1.0:.3f}n 0 0.5n uic"
 
 
@@ -108,14 +118,16 @@ def measure_commands(plan, tag):
                 "let pwr = -(v(avdd)*i(vavdd) + v(dvdd)*i(vdvdd) + v(vrefp_s)*i(vrefp_src)"
                 " + v(vrefn_s)*i(vrefn_src) + v(vcm_s)*i(vcm_src))"]
     names = []
-    for edge, _, _ in plan:
+    for edge, _, _, _ in plan:
         end = edge_ns(edge + 1) - SETTLE_READ_NS
         middle = edge_ns(edge) + PERIOD_NS / 2
-        for quantity, node, time in (("res", "vres", end), ("dh", "v(dh)", middle), ("dl", "v(dl)", middle)):
+        for quantity, node, time in (("res", "vres", end), ("dh", "v(dh)", middle),
+                                     ("dl", "v(dl)", middle), ("pha", "v(pha)", middle)):
             name = f"{tag}{quantity}{edge}"
             commands.append(f"meas tran {name} find {node} at={time:.4f}n")
             names.append(name)
-    first, last = edge_ns(plan[0][0]), edge_ns(plan[-1][0] + 1)
+    judged = [step for step in plan if step[3]]
+    first, last = edge_ns(judged[0][0]), edge_ns(judged[-1][0] + 1)
     commands.append(f"meas tran {tag}power avg pwr from={first:.4f}n to={last:.4f}n")
     names.append(f"{tag}power")
     return commands, names
@@ -123,59 +135,90 @@ def measure_commands(plan, tag):
 
 def samples_from(values, plan, tag, supply):
     samples = []
-    for edge, path, level in plan:
+    previous = None
+    for edge, path, level, judged in plan:
+        amplifying_a = values[f"{tag}pha{edge}"] > supply / 2
+        if amplifying_a != (path == "a"):
+            raise MeasurementError(f"edge {edge}: pha says path {'a' if amplifying_a else 'b'}, plan says {path}")
         high = values[f"{tag}dh{edge}"] > supply / 2
         low = values[f"{tag}dl{edge}"] > supply / 2
-        samples.append(Sample(path, level, decision_from_bits(high, low), values[f"{tag}res{edge}"]))
+        residue = values[f"{tag}res{edge}"]
+        if judged:
+            if previous is None:
+                raise MeasurementError("the first judged sample has no predecessor")
+            samples.append(Sample(path, level, decision_from_bits(high, low), residue, previous))
+        previous = residue
     return samples
 
 
-def run(folder, corner_vdd, corner_temp):
-    plan = sample_plan()
-    pick_plan = plan[:PICK_SAMPLES]
-    deck = write_deck(folder, plan)
+def simulate(session, plan, tag, codes, supply, temperature):
+    commands, names = measure_commands(plan, tag)
+    alter = [f"alterparam {setting}" for setting in trim_params(*codes)]
+    text = session.command(alter + [f"alterparam vdd={supply}", "reset", f"option temp={temperature}",
+                                    transient(plan)] + commands)
+    check_log(text)
+    values = read_values(text, names)
+    return samples_from(values, plan, tag, supply), values
+
+
+def print_fits(fits, tag):
+    for path in ("a", "b"):
+        fit = fits[path]
+        print(f"{tag}gain_error_{path}_pct = {fit.gain_error_pct:.4f}")
+        print(f"{tag}dac_step_{path}_v = {fit.dac_step_v:.6f}")
+        print(f"{tag}offset_{path}_mv = {fit.input_offset_mv:.4f}")
+        print(f"{tag}zero_offset_{path}_mv = {1e3 * (fit.offsets_v[0] - (fit.offsets_v[1] + fit.offsets_v[-1]) / 2):.4f}")
+        print(f"{tag}memory_{path}_pct = {fit.memory_pct:.4f}")
+        print(f"{tag}misfit_{path}_mv = {1e3 * fit.worst_misfit_v:.4f}")
+
+
+def run(folder, corner_vdd, corner_temp, seeded):
+    # A mismatch seed is judged on the path comparison only, at tt, so it holds
+    # the short level set too.
+    pick_plan = sample_plan(SHORT_PER_PATH)
+    hold_plan = pick_plan if seeded else sample_plan(len(LEVELS_A))
+    deck = write_deck(folder, hold_plan)
     session = Session(deck, folder / "stage_ngspice.log")
     try:
-        pick_measures, pick_names = measure_commands(pick_plan, "p")
-        text = session.command(["set num_threads=1", SAVED, f"alterparam vdd={PICK_VDD}", "reset",
-                                f"option temp={PICK_TEMP}", transient(pick_plan)] + pick_measures)
-        check_log(text)
-        pick = samples_from(read_values(text, pick_names), pick_plan, "p", PICK_VDD)
-        _, pick_fits = stage_figures(pick)
-        code_a = pick_code(pick_fits["a"], TRIM_STEP_PCT)
-        code_b = pick_code(pick_fits["b"], TRIM_STEP_PCT)
-        print(f"pick_gain_error_a_pct = {pick_fits['a'].gain_error_pct:.4f}")
-        print(f"pick_gain_error_b_pct = {pick_fits['b'].gain_error_pct:.4f}")
-        print(f"trim_code_a = {code_a}")
-        print(f"trim_code_b = {code_b}")
-
-        hold_measures, hold_names = measure_commands(plan, "h")
-        alter = [f"alterparam {setting}" for setting in trim_params(code_a, code_b)]
-        text = session.command(alter + [f"alterparam vdd={corner_vdd}", "reset",
-                                        f"option temp={corner_temp}", transient(plan)] + hold_measures)
-        check_log(text)
-        values = read_values(text, hold_names)
+        session.command(["set num_threads=1", SAVED])
+        pick, _ = simulate(session, pick_plan, "p", (TRIM_MIDDLE, TRIM_MIDDLE), PICK_VDD, PICK_TEMP)
+        pick_fits = fit_paths(pick)
+        codes = tuple(pick_code(pick_fits[path], TRIM_STEP_PCT) for path in ("a", "b"))
+        print_fits(pick_fits, "pick_")
+        print(f"trim_code_a = {codes[0]}")
+        print(f"trim_code_b = {codes[1]}")
+        hold, values = simulate(session, hold_plan, "h", codes, corner_vdd, corner_temp)
     finally:
         status = session.close()
     if status != 0:
         raise MeasurementError(f"ngspice exited with {status}")
-    hold = samples_from(values, plan, "h", corner_vdd)
-    figures, fits = stage_figures(hold)
-    for path in ("a", "b"):
-        print(f"gain_{path} = {fits[path].gain:.6f}")
-        print(f"offset_{path}_mv = {fits[path].input_offset_mv:.4f}")
+
+    if seeded:
+        fits = fit_paths(hold)
+        figures = pair_figures(fits)
+    else:
+        figures, fits = stage_figures(hold)
+        figures["power_mw"] = 1e3 * values["hpower"]
+    print_fits(fits, "")
+    differences = [pick_hold_difference_pct(pick_fits[path], fits[path], code, TRIM_STEP_PCT, TRIM_MIDDLE)
+                   for path, code in zip(("a", "b"), codes)]
+    print(f"pick_hold_difference_a_pct = {differences[0]:.4f}")
+    print(f"pick_hold_difference_b_pct = {differences[1]:.4f}")
+    print(f"pick_hold_difference_pct = {max(abs(value) for value in differences):.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
-    print(f"power_mw = {1e3 * values['hpower']:.5g}")
     with open(folder / "samples.txt", "w") as table:
-        for sample in hold:
-            table.write(f"{sample.path} {sample.vin:+.4f} {sample.decision:+d} {sample.residue:+.6f}\n")
+        for tag, samples in (("pick", pick), ("hold", hold)):
+            for sample in samples:
+                table.write(f"{tag} {sample.path} {sample.vin:+.4f} {sample.decision:+d} "
+                            f"{sample.residue:+.6f} {sample.previous:+.6f}\n")
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        run(folder, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+        run(folder, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+            bool(os.environ.get("SIGNOFF_SEED", "").strip()))
     except (MeasurementError, KeyError, OSError) as problem:
         print(f"stage bench failed: {problem}", file=sys.stderr)
         return 1

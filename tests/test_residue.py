@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from thurs.residue import (LSB_V, MeasurementError, PathFit, Sample, decision_from_bits,
-                           fit_path, pick_code, residue_errors, stage_figures)
+                           fit_path, fit_paths, pair_figures, pick_code, pick_hold_difference_pct,
+                           residue_errors, stage_figures)
 
 LEVELS = np.linspace(-0.375, 0.375, 16)
 
@@ -14,19 +15,46 @@ def ideal_decision(vin):
     return 1 if vin > 0.1 else (-1 if vin < -0.1 else 0)
 
 
-def path_samples(path, gain=2.0, dac=0.4, offset=0.0, levels=LEVELS):
-    return [Sample(path, v, ideal_decision(v), gain * v - dac * ideal_decision(v) + offset)
-            for v in levels]
+def path_samples(path, gain=2.0, dac=0.4, offset=0.0, zero_offset=0.0, memory=0.0, levels=LEVELS):
+    """Residues of a path whose predecessors alternate in sign and size."""
+    samples = []
+    for index, vin in enumerate(levels):
+        decision = ideal_decision(vin)
+        previous = 0.3 * np.cos(2.1 * index + 0.4)
+        residue = (gain * vin - dac * decision + offset + memory * previous
+                   + (zero_offset if decision == 0 else 0.0))
+        samples.append(Sample(path, vin, decision, residue, previous))
+    return samples
+
+
+def fit(gain=2.0, dac=0.4, zero=0.0, memory=0.0):
+    return PathFit(gain, memory, {-1: dac, 0: zero, 1: -dac})
 
 
 # Fits
-def test_fit_recovers_gain_dac_and_offset():
-    fit = fit_path(path_samples("a", gain=2.004, dac=0.401, offset=0.0012))
-    assert fit.gain == pytest.approx(2.004, abs=1e-9)
-    assert fit.dac_step_v == pytest.approx(0.401, abs=1e-9)
-    assert fit.offset_v == pytest.approx(0.0012, abs=1e-9)
-    assert fit.gain_error_pct == pytest.approx(0.2, abs=1e-6)
-    assert fit.input_offset_mv == pytest.approx(1.2 / 2.004, abs=1e-6)
+def test_fit_recovers_gain_dac_offset_and_memory():
+    result = fit_path(path_samples("a", gain=2.004, dac=0.401, offset=0.0012, memory=-0.0015))
+    assert result.gain == pytest.approx(2.004, abs=1e-9)
+    assert result.dac_step_v == pytest.approx(0.401, abs=1e-9)
+    assert result.offset_v == pytest.approx(0.0012, abs=1e-9)
+    assert result.memory_pct == pytest.approx(-0.15, abs=1e-7)
+    assert result.gain_error_pct == pytest.approx(0.2, abs=1e-6)
+    assert result.input_offset_mv == pytest.approx(1.2 / 2.004, abs=1e-6)
+    assert result.worst_misfit_v == pytest.approx(0, abs=1e-12)
+
+
+def test_zero_decision_offset_stays_out_of_gain():
+    # CS halves on opposite references move only the D = 0 residues
+    result = fit_path(path_samples("a", gain=1.999, zero_offset=0.0007))
+    assert result.gain == pytest.approx(1.999, abs=1e-9)
+    assert result.offsets_v[0] - (result.offsets_v[1] + result.offsets_v[-1]) / 2 == pytest.approx(0.0007, abs=1e-9)
+    assert result.input_offset_mv == pytest.approx(0.7 / 1.999, abs=1e-6)
+
+
+def test_memory_stays_out_of_gain():
+    result = fit_path(path_samples("a", gain=2.0, memory=0.002))
+    assert result.gain_error_pct == pytest.approx(0, abs=1e-7)
+    assert result.memory == pytest.approx(0.002, abs=1e-9)
 
 
 def test_gain_error_sign_follows_gain():
@@ -34,17 +62,34 @@ def test_gain_error_sign_follows_gain():
 
 
 def test_stage_figures_known_answer():
-    samples = path_samples("a", gain=2.002, offset=0.0004) + path_samples("b", gain=1.998, offset=-0.0002)
+    samples = (path_samples("a", gain=2.002, offset=0.0004)
+               + path_samples("b", gain=1.998, offset=-0.0002))
     figures, _ = stage_figures(samples)
     assert figures["gain_error_pct"] == pytest.approx(0.1, abs=1e-6)
     assert figures["gain_mismatch_pct"] == pytest.approx(0.2, abs=1e-6)
     assert figures["offset_difference_mv"] == pytest.approx(0.4 / 2.002 + 0.2 / 1.998, abs=1e-6)
 
 
+def test_pair_figures_match_stage_figures():
+    samples = (path_samples("a", gain=2.001, offset=0.0003)
+               + path_samples("b", gain=2.0, offset=0.0001))
+    figures, _ = stage_figures(samples)
+    pair = pair_figures(fit_paths(samples))
+    assert pair["gain_mismatch_pct"] == pytest.approx(figures["gain_mismatch_pct"])
+    assert pair["offset_difference_mv"] == pytest.approx(figures["offset_difference_mv"])
+    assert pair["gain_mismatch_pct"] == pytest.approx(0.05, abs=1e-6)
+
+
 @pytest.mark.parametrize("first,second", [(2.003, 2.0005), (2.0005, 2.003)])
 def test_worst_gain_error_either_order(first, second):
     figures, _ = stage_figures(path_samples("a", gain=first) + path_samples("b", gain=second))
     assert figures["gain_error_pct"] == pytest.approx(0.15, abs=1e-6)
+
+
+@pytest.mark.parametrize("first,second", [(0.0005, -0.0003), (-0.0003, 0.0005)])
+def test_offset_difference_either_order(first, second):
+    figures, _ = stage_figures(path_samples("a", offset=first) + path_samples("b", offset=second))
+    assert figures["offset_difference_mv"] == pytest.approx(0.4, abs=1e-6)
 
 
 @pytest.mark.parametrize("bad_path", ["a", "b"])
@@ -80,16 +125,26 @@ def test_decision_bits():
 
 # Trim pick
 def test_pick_code_direction():
-    assert pick_code(PathFit(2.0012, 0.4, 0.0), 0.03) == 66
-    assert pick_code(PathFit(1.9988, 0.4, 0.0), 0.03) == 62
-    assert pick_code(PathFit(2.0, 0.4, 0.0), 0.03) == 64
+    assert pick_code(fit(gain=2.0012), 0.03) == 66
+    assert pick_code(fit(gain=1.9988), 0.03) == 62
+    assert pick_code(fit(gain=2.0), 0.03) == 64
 
 
 def test_pick_code_clamps():
-    assert pick_code(PathFit(2.2, 0.4, 0.0), 0.03) == 127
-    assert pick_code(PathFit(1.8, 0.4, 0.0), 0.03) == 0
+    assert pick_code(fit(gain=2.2), 0.03) == 127
+    assert pick_code(fit(gain=1.8), 0.03) == 0
     with pytest.raises(MeasurementError):
-        pick_code(PathFit(2.0, 0.4, 0.0), 0.0)
+        pick_code(fit(), 0.0)
+
+
+def test_pick_hold_difference_known_answer():
+    # pick reads +0.06 %, code 66 should take 0.06 % off, hold reads +0.01 %
+    pick, hold = fit(gain=2.0012), fit(gain=2.0002)
+    assert pick_hold_difference_pct(pick, hold, 66, 0.03) == pytest.approx(0.01, abs=1e-9)
+    # the same hold below the prediction gives the opposite sign
+    assert pick_hold_difference_pct(pick, fit(gain=1.9998), 66, 0.03) == pytest.approx(-0.01, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        pick_hold_difference_pct(pick, hold, 66, 0.0)
 
 
 # Bad input
@@ -103,6 +158,16 @@ def test_non_finite_sample_fails():
     samples[3].residue = float("nan")
     with pytest.raises(MeasurementError):
         fit_path(samples)
+    samples = path_samples("a")
+    samples[4].previous = float("inf")
+    with pytest.raises(MeasurementError):
+        fit_path(samples)
+
+
+def test_missing_decision_fails():
+    levels = [v for v in LEVELS if abs(v) > 0.1]
+    with pytest.raises(MeasurementError):
+        fit_path(path_samples("a", levels=levels))
 
 
 def test_empty_and_degenerate_inputs_fail():
@@ -110,3 +175,7 @@ def test_empty_and_degenerate_inputs_fail():
         fit_path([])
     with pytest.raises(MeasurementError):
         fit_path([Sample("a", 0.2, 1, 0.0)] * 5)
+    # predecessors all equal: memory and offsets cannot be told apart
+    samples = [Sample("a", s.vin, s.decision, s.residue, 0.1) for s in path_samples("a")]
+    with pytest.raises(MeasurementError):
+        fit_path(samples)

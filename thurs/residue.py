@@ -9,6 +9,8 @@ REFERENCE_V = 0.4
 FULL_SCALE_V = 0.8
 LSB_V = FULL_SCALE_V / 1024
 IDEAL_GAIN = 2.0
+DECISIONS = (-1, 0, 1)
+MIN_PER_DECISION = 2
 
 
 class MeasurementError(ValueError):
@@ -18,12 +20,25 @@ class MeasurementError(ValueError):
 @dataclass
 class PathFit:
     gain: float
-    dac_step_v: float
-    offset_v: float
+    memory: float
+    offsets_v: dict
+    worst_misfit_v: float = 0.0
 
     @property
     def gain_error_pct(self):
         return 100.0 * (self.gain / IDEAL_GAIN - 1.0)
+
+    @property
+    def memory_pct(self):
+        return 100.0 * self.memory
+
+    @property
+    def dac_step_v(self):
+        return (self.offsets_v[-1] - self.offsets_v[1]) / 2.0
+
+    @property
+    def offset_v(self):
+        return self.offsets_v[0]
 
     @property
     def input_offset_mv(self):
@@ -36,6 +51,7 @@ class Sample:
     vin: float
     decision: int
     residue: float
+    previous: float = 0.0
 
 
 def decision_from_bits(high, low):
@@ -48,35 +64,37 @@ def check_samples(samples):
     if not samples:
         raise MeasurementError("no samples")
     for sample in samples:
-        values = (sample.vin, sample.residue)
+        values = (sample.vin, sample.residue, sample.previous)
         if not all(np.isfinite(values)):
             raise MeasurementError(f"non-finite sample {sample}")
-        if sample.decision not in (-1, 0, 1):
+        if sample.decision not in DECISIONS:
             raise MeasurementError(f"bad decision {sample.decision}")
 
 
 def fit_path(samples):
-    """Least-squares fit of residue = gain * vin - dac_step * D + offset."""
+    """Least-squares fit of residue = gain vin + memory previous + offset(D).
+
+    One constant per decision keeps the DAC step and a D = 0 offset (CS halves
+    on opposite references) out of the gain, and the previous residue keeps
+    memory out of it.
+    """
     check_samples(samples)
+    decision = np.array([s.decision for s in samples])
+    for value in DECISIONS:
+        if np.count_nonzero(decision == value) < MIN_PER_DECISION:
+            raise MeasurementError(f"fewer than {MIN_PER_DECISION} samples with D = {value:+d}")
     vin = np.array([s.vin for s in samples])
-    decision = np.array([s.decision for s in samples], dtype=float)
+    previous = np.array([s.previous for s in samples])
     residue = np.array([s.residue for s in samples])
-    columns = [vin, np.ones_like(vin)]
-    with_dac = len(set(decision)) > 1
-    if with_dac:
-        columns.insert(1, -decision)
-    matrix = np.column_stack(columns)
+    matrix = np.column_stack([vin, previous] + [(decision == value).astype(float) for value in DECISIONS])
     if len(samples) < matrix.shape[1] + 1:
         raise MeasurementError("too few samples for a fit")
     if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
         raise MeasurementError("levels do not determine the fit")
     solution, *_ = np.linalg.lstsq(matrix, residue, rcond=None)
-    if with_dac:
-        gain, dac_step, offset = solution
-    else:
-        gain, offset = solution
-        dac_step = REFERENCE_V
-    return PathFit(float(gain), float(dac_step), float(offset))
+    misfit = np.max(np.abs(residue - matrix @ solution))
+    offsets = {value: float(solution[2 + index]) for index, value in enumerate(DECISIONS)}
+    return PathFit(float(solution[0]), float(solution[1]), offsets, float(misfit))
 
 
 def residue_errors(samples):
@@ -96,16 +114,26 @@ def split_paths(samples):
     return paths
 
 
+def fit_paths(samples):
+    return {name: fit_path(group) for name, group in split_paths(samples).items()}
+
+
+def pair_figures(fits):
+    """Figures that compare the two paths."""
+    return {
+        "gain_mismatch_pct": abs(fits["a"].gain - fits["b"].gain) / IDEAL_GAIN * 100.0,
+        "offset_difference_mv": abs(fits["a"].input_offset_mv - fits["b"].input_offset_mv),
+    }
+
+
 def stage_figures(samples):
     paths = split_paths(samples)
     fits = {name: fit_path(group) for name, group in paths.items()}
     worst_error = max(np.max(np.abs(residue_errors(group))) for group in paths.values())
-    return {
-        "gain_error_pct": max(abs(fit.gain_error_pct) for fit in fits.values()),
-        "gain_mismatch_pct": abs(fits["a"].gain - fits["b"].gain) / IDEAL_GAIN * 100.0,
-        "offset_difference_mv": abs(fits["a"].input_offset_mv - fits["b"].input_offset_mv),
-        "residue_error_lsb": worst_error / (IDEAL_GAIN * LSB_V),
-    }, fits
+    figures = {"gain_error_pct": max(abs(fit.gain_error_pct) for fit in fits.values())}
+    figures.update(pair_figures(fits))
+    figures["residue_error_lsb"] = worst_error / (IDEAL_GAIN * LSB_V)
+    return figures, fits
 
 
 def pick_code(fit, step_pct, middle=64, bits=7):
@@ -114,3 +142,11 @@ def pick_code(fit, step_pct, middle=64, bits=7):
         raise MeasurementError("trim step must be positive")
     code = middle + round(fit.gain_error_pct / step_pct)
     return int(min(max(code, 0), 2**bits - 1))
+
+
+def pick_hold_difference_pct(pick, hold, code, step_pct, middle=64):
+    """Hold gain error less the one the pick predicts for the code it chose."""
+    if not step_pct > 0:
+        raise MeasurementError("trim step must be positive")
+    predicted = pick.gain_error_pct - (code - middle) * step_pct
+    return hold.gain_error_pct - predicted
