@@ -39,24 +39,37 @@ xcbp  avdd  vbp  cap_cmim w=10u l=10u
 * vcmi reference and buffer
 * ---------------------------------------------------------------
 * Divider from avdd keeps the input pair's headroom constant over supply.
-xrtop avdd  vref avss rppd w=0.5u l=63.5u
-xrbot vref  avss avss rppd w=0.5u l=26.5u
+* At 0.267 of avdd the OTA tail keeps 50 mV at ss with bcs resistors, hot.
+xrtop avdd  vref avss rppd w=0.5u l=66u
+xrbot vref  avss avss rppd w=0.5u l=24u
 xcref vref  avss cap_cmim w=20u l=20u
 
+* level shifters, 5 uA each
+* A PMOS pair at vcmi would have to drive the follower gate a Vgs above vcmi
+* from drains that sit only a Vsg above it, which leaves it in triode. Both
+* inputs are shifted up by matched followers and meet an NMOS pair instead.
+xmsrb vrs   vbp  avdd avdd sg13_lv_pmos w=2u  l=0.5u ad=0.6p as=0.6p pd=4.6u  ps=4.6u
+xmsr  vrs   vref avss vrs  sg13_lv_pmos w=8u  l=0.5u ad=2.4p as=2.4p pd=16.6u ps=16.6u
+xmscb vcs   vbp  avdd avdd sg13_lv_pmos w=2u  l=0.5u ad=0.6p as=0.6p pd=4.6u  ps=4.6u
+xmsc  vcs   vcmi avss vcs  sg13_lv_pmos w=8u  l=0.5u ad=2.4p as=2.4p pd=16.6u ps=16.6u
+
 * error amplifier, 10 uA
-xmbt  btail vbp  avdd avdd sg13_lv_pmos w=4u  l=0.5u ad=1.2p as=1.2p pd=8.6u  ps=8.6u
-xmbi1 bdio  vref btail avdd sg13_lv_pmos w=4u l=0.5u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xmbi2 vfol  vcmi btail avdd sg13_lv_pmos w=4u l=0.5u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xmbl1 bdio  bdio avss avss sg13_lv_nmos w=1u  l=1u   ad=0.3p as=0.3p pd=2.6u  ps=2.6u
-xmbl2 vfol  bdio avss avss sg13_lv_nmos w=1u  l=1u   ad=0.3p as=0.3p pd=2.6u  ps=2.6u
+xmet  etail vbn  avss avss sg13_lv_nmos w=1u  l=0.5u ad=0.3p as=0.3p pd=2.6u  ps=2.6u
+* Long devices give the gain that holds vcmi to its divider while the output
+* sits 0.2 V from the mirror diode.
+xmea  emir  vrs  etail avss sg13_lv_nmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xmeb  vfol  vcs  etail avss sg13_lv_nmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xmem1 emir  emir avdd avdd sg13_lv_pmos w=6u  l=0.5u ad=1.8p as=1.8p pd=12.6u ps=12.6u
+xmem2 vfol  emir avdd avdd sg13_lv_pmos w=6u  l=0.5u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 xcfol vfol  avss cap_cmim w=36u l=36u
 
-* flipped voltage follower, 30 uA
-* The shunt device is long so that its gate, the follower's drain, sits well
-* above vcmi and keeps the follower saturated.
-xmfs  nfvf  vbp  avdd avdd sg13_lv_pmos w=6u  l=0.5u ad=1.8p as=1.8p pd=12.6u ps=12.6u m=2
+* flipped voltage follower, 45 uA
+* vcmi can source only this current, so it carries the sampling network's
+* average common-mode charge with room to spare. The shunt device is long so
+* that its gate sits well above vcmi and keeps the follower saturated.
+xmfs  nfvf  vbp  avdd avdd sg13_lv_pmos w=6u  l=0.5u ad=1.8p as=1.8p pd=12.6u ps=12.6u m=3
 xmff  nfvf  vfol vcmi avss sg13_lv_nmos w=8u  l=0.5u ad=2.4p as=2.4p pd=16.6u ps=16.6u
-xmfn  vcmi  nfvf avss avss sg13_lv_nmos w=1u  l=1u   ad=0.3p as=0.3p pd=2.6u  ps=2.6u
+xmfn  vcmi  nfvf avss avss sg13_lv_nmos w=2u  l=1u   ad=0.6p as=0.6p pd=4.6u  ps=4.6u
 
 * vcmi decoupling
 xcv1  vcmi  avss cap_cmim w=80u l=80u
