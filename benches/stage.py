@@ -136,18 +136,20 @@ def measure_commands(plan, tag):
 def samples_from(values, plan, tag, supply):
     samples = []
     previous = None
+    previous_decision = None
     for edge, path, level, judged in plan:
         amplifying_a = values[f"{tag}pha{edge}"] > supply / 2
         if amplifying_a != (path == "a"):
             raise MeasurementError(f"edge {edge}: pha says path {'a' if amplifying_a else 'b'}, plan says {path}")
         high = values[f"{tag}dh{edge}"] > supply / 2
         low = values[f"{tag}dl{edge}"] > supply / 2
+        decision = decision_from_bits(high, low)
         residue = values[f"{tag}res{edge}"]
         if judged:
             if previous is None:
                 raise MeasurementError("the first judged sample has no predecessor")
-            samples.append(Sample(path, level, decision_from_bits(high, low), residue, previous))
-        previous = residue
+            samples.append(Sample(path, level, decision, residue, previous, previous_decision))
+        previous, previous_decision = residue, decision
     return samples
 
 
@@ -169,6 +171,7 @@ def print_fits(fits, tag):
         print(f"{tag}offset_{path}_mv = {fit.input_offset_mv:.4f}")
         print(f"{tag}zero_offset_{path}_mv = {1e3 * (fit.offsets_v[0] - (fit.offsets_v[1] + fit.offsets_v[-1]) / 2):.4f}")
         print(f"{tag}memory_{path}_pct = {fit.memory_pct:.4f}")
+        print(f"{tag}decision_memory_{path}_mv = {1e3 * fit.decision_memory_v:.4f}")
         print(f"{tag}misfit_{path}_mv = {1e3 * fit.worst_misfit_v:.4f}")
 
 
@@ -211,7 +214,7 @@ def run(folder, corner_vdd, corner_temp, seeded):
         for tag, samples in (("pick", pick), ("hold", hold)):
             for sample in samples:
                 table.write(f"{tag} {sample.path} {sample.vin:+.4f} {sample.decision:+d} "
-                            f"{sample.residue:+.6f} {sample.previous:+.6f}\n")
+                            f"{sample.residue:+.6f} {sample.previous:+.6f} {sample.previous_decision:+d}\n")
 
 
 def main():

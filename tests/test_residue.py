@@ -15,15 +15,17 @@ def ideal_decision(vin):
     return 1 if vin > 0.1 else (-1 if vin < -0.1 else 0)
 
 
-def path_samples(path, gain=2.0, dac=0.4, offset=0.0, zero_offset=0.0, memory=0.0, levels=LEVELS):
-    """Residues of a path whose predecessors alternate in sign and size."""
+def path_samples(path, gain=2.0, dac=0.4, offset=0.0, zero_offset=0.0, memory=0.0,
+                 decision_memory=0.0, levels=LEVELS):
+    """Residues of a path whose predecessors alternate in sign, size and decision."""
     samples = []
     for index, vin in enumerate(levels):
         decision = ideal_decision(vin)
         previous = 0.3 * np.cos(2.1 * index + 0.4)
+        previous_decision = (2 * index + index // 3) % 3 - 1
         residue = (gain * vin - dac * decision + offset + memory * previous
-                   + (zero_offset if decision == 0 else 0.0))
-        samples.append(Sample(path, vin, decision, residue, previous))
+                   + decision_memory * previous_decision + (zero_offset if decision == 0 else 0.0))
+        samples.append(Sample(path, vin, decision, residue, previous, previous_decision))
     return samples
 
 
@@ -49,6 +51,16 @@ def test_zero_decision_offset_stays_out_of_gain():
     assert result.gain == pytest.approx(1.999, abs=1e-9)
     assert result.offsets_v[0] - (result.offsets_v[1] + result.offsets_v[-1]) / 2 == pytest.approx(0.0007, abs=1e-9)
     assert result.input_offset_mv == pytest.approx(0.7 / 1.999, abs=1e-6)
+
+
+def test_decision_memory_stays_out_of_gain_and_memory():
+    # the previous path's decision leaves +0.2 mV per step of D
+    result = fit_path(path_samples("a", gain=2.001, memory=0.0003, decision_memory=0.0002))
+    assert result.decision_memory_v == pytest.approx(0.0002, abs=1e-10)
+    assert result.memory == pytest.approx(0.0003, abs=1e-9)
+    assert result.gain == pytest.approx(2.001, abs=1e-9)
+    flipped = fit_path(path_samples("a", decision_memory=-0.0002))
+    assert flipped.decision_memory_v == pytest.approx(-0.0002, abs=1e-10)
 
 
 def test_memory_stays_out_of_gain():
@@ -110,7 +122,7 @@ def test_residue_error_ignores_offset_but_not_gain():
 def test_residue_error_uses_the_decision_taken():
     # redundancy: a late decision at 0.12 V (D = 0) gives residue 0.24 V and no error
     samples = path_samples("a")
-    samples.append(Sample("a", 0.12, 0, 0.24))
+    samples.append(Sample("a", 0.12, 0, 0.24, 0.1, 1))
     assert np.max(np.abs(residue_errors(samples))) == pytest.approx(0, abs=1e-12)
 
 
@@ -174,8 +186,18 @@ def test_empty_and_degenerate_inputs_fail():
     with pytest.raises(MeasurementError):
         fit_path([])
     with pytest.raises(MeasurementError):
-        fit_path([Sample("a", 0.2, 1, 0.0)] * 5)
+        fit_path([Sample("a", 0.2, 1, 0.0, 0.1, 1)] * 5)
     # predecessors all equal: memory and offsets cannot be told apart
-    samples = [Sample("a", s.vin, s.decision, s.residue, 0.1) for s in path_samples("a")]
+    samples = [Sample("a", s.vin, s.decision, s.residue, 0.1, s.previous_decision) for s in path_samples("a")]
+    with pytest.raises(MeasurementError):
+        fit_path(samples)
+    samples = [Sample("a", s.vin, s.decision, s.residue, s.previous, 1) for s in path_samples("a")]
+    with pytest.raises(MeasurementError):
+        fit_path(samples)
+
+
+def test_bad_previous_decision_fails():
+    samples = path_samples("a")
+    samples[2].previous_decision = 2
     with pytest.raises(MeasurementError):
         fit_path(samples)

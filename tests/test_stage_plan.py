@@ -66,6 +66,20 @@ def test_levels_keep_clear_of_thresholds_and_full_scale():
         assert abs(level) <= 0.375
 
 
+@pytest.mark.parametrize("per_path", [stage.SHORT_PER_PATH, len(stage.LEVELS_A)])
+def test_plan_determines_the_fit(per_path):
+    plan = stage.sample_plan(per_path)
+    samples = stage.samples_from(fake_values(plan), plan, "h", 1.2)
+    for path in ("a", "b"):
+        group = [s for s in samples if s.path == path]
+        matrix = np.column_stack([[s.vin for s in group], [s.previous for s in group],
+                                  [s.previous_decision for s in group]]
+                                 + [[float(s.decision == d) for s in group] for d in (-1, 0, 1)])
+        singular = np.linalg.svd(matrix, compute_uv=False)
+        # no direction of the fit rests on less than a tenth of a volt of spread
+        assert singular[-1] > 0.1
+
+
 def test_samples_carry_the_previous_residue():
     plan = stage.sample_plan(stage.SHORT_PER_PATH)
     samples = stage.samples_from(fake_values(plan), plan, "h", 1.2)
@@ -73,6 +87,7 @@ def test_samples_carry_the_previous_residue():
     assert samples[0].previous == pytest.approx(ideal_residue(stage.WARMUP_LEVEL))
     assert samples[1].previous == pytest.approx(ideal_residue(stage.LEVELS_A[0]))
     assert samples[2].previous == pytest.approx(ideal_residue(stage.LEVELS_B[0]))
+    assert samples[1].previous_decision == decision(stage.LEVELS_A[0])
     assert [s.path for s in samples[:2]] == ["a", "b"]
 
 

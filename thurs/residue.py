@@ -22,6 +22,7 @@ class PathFit:
     gain: float
     memory: float
     offsets_v: dict
+    decision_memory_v: float = 0.0
     worst_misfit_v: float = 0.0
 
     @property
@@ -52,6 +53,7 @@ class Sample:
     decision: int
     residue: float
     previous: float = 0.0
+    previous_decision: int = 0
 
 
 def decision_from_bits(high, low):
@@ -67,16 +69,18 @@ def check_samples(samples):
         values = (sample.vin, sample.residue, sample.previous)
         if not all(np.isfinite(values)):
             raise MeasurementError(f"non-finite sample {sample}")
-        if sample.decision not in DECISIONS:
-            raise MeasurementError(f"bad decision {sample.decision}")
+        if sample.decision not in DECISIONS or sample.previous_decision not in DECISIONS:
+            raise MeasurementError(f"bad decision in {sample}")
 
 
 def fit_path(samples):
-    """Least-squares fit of residue = gain vin + memory previous + offset(D).
+    """Least-squares fit of residue = gain vin + offset(D) + memory of the previous sample.
 
     One constant per decision keeps the DAC step and a D = 0 offset (CS halves
-    on opposite references) out of the gain, and the previous residue keeps
-    memory out of it.
+    on opposite references) out of the gain. The previous sample's residue and
+    decision keep memory out of it: charge left on a shared node follows the
+    previous residue, and charge from the previous path's DAC switches follows
+    its decision.
     """
     check_samples(samples)
     decision = np.array([s.decision for s in samples])
@@ -85,16 +89,18 @@ def fit_path(samples):
             raise MeasurementError(f"fewer than {MIN_PER_DECISION} samples with D = {value:+d}")
     vin = np.array([s.vin for s in samples])
     previous = np.array([s.previous for s in samples])
+    previous_decision = np.array([s.previous_decision for s in samples], dtype=float)
     residue = np.array([s.residue for s in samples])
-    matrix = np.column_stack([vin, previous] + [(decision == value).astype(float) for value in DECISIONS])
-    if len(samples) < matrix.shape[1] + 1:
+    columns = [vin, previous, previous_decision] + [(decision == value).astype(float) for value in DECISIONS]
+    matrix = np.column_stack(columns)
+    if len(samples) < matrix.shape[1] + 2:
         raise MeasurementError("too few samples for a fit")
     if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
         raise MeasurementError("levels do not determine the fit")
     solution, *_ = np.linalg.lstsq(matrix, residue, rcond=None)
     misfit = np.max(np.abs(residue - matrix @ solution))
-    offsets = {value: float(solution[2 + index]) for index, value in enumerate(DECISIONS)}
-    return PathFit(float(solution[0]), float(solution[1]), offsets, float(misfit))
+    offsets = {value: float(solution[3 + index]) for index, value in enumerate(DECISIONS)}
+    return PathFit(float(solution[0]), float(solution[1]), offsets, float(solution[2]), float(misfit))
 
 
 def residue_errors(samples):
