@@ -85,7 +85,7 @@ save @n.xota.xmopp.nsg13_lv_pmos[vds] @n.xota.xmopp.nsg13_lv_pmos[vdss]
 save @n.xota.xmonn.nsg13_lv_nmos[vds] @n.xota.xmonn.nsg13_lv_nmos[vdss]
 save @n.xota.xmopn.nsg13_lv_pmos[vds] @n.xota.xmopn.nsg13_lv_pmos[vdss]
 save @n.xota.xmopp.nsg13_lv_pmos[ids] @n.xota.xmonp.nsg13_lv_nmos[ids]
-tran 20p 1490n
+tran 20p 700n
 
 * headroom near the end of an amb phase
 let last = length(time) - 1
@@ -169,16 +169,16 @@ let headroom_mv = headroom * 1000
 echo "headroom_min_mv = $&headroom_mv"
 
 * supply current of OTA and CMFB over the last two phases
-meas tran iota avg i(vavddo) from=1425n to=1475n
-meas tran ibias avg i(vavdd) from=1425n to=1475n
+meas tran iota avg i(vavddo) from=625n to=675n
+meas tran ibias avg i(vavdd) from=625n to=675n
 let ota_current_ua = -iota * 1e6
 let bias_current_ua = -ibias * 1e6
 echo "ota_current_ua = $&ota_current_ua"
 echo "bias_current_ua = $&bias_current_ua"
 let iq = abs(@n.xota.xmopp.nsg13_lv_pmos[ids][last]) * 1e6
 echo "output_quiescent_ua = $&iq"
-meas tran vocm avg v(voutp) from=1425n to=1475n
-meas tran vcmi_avg avg v(vcmi) from=1425n to=1475n
+meas tran vocm avg v(voutp) from=625n to=675n
+meas tran vcmi_avg avg v(vcmi) from=625n to=675n
 let vod = (v(voutp)[last] - v(voutn)[last]) * 1000
 echo "vod_mv $&vod"
 wrdata $inputdir/ota_op.txt v(voutp) v(voutn) v(sump) v(xota.n1a) v(xota.p1a) v(xcmfb.cmc) v(vcmi)

@@ -25,10 +25,10 @@ xms1  vbp   nstart avss avss sg13_lv_nmos w=0.5u l=1u  ad=0.15p as=0.15p pd=1.6u
 * Each cascode bias sits one resistor drop from a unit diode. The drop I*R
 * follows the overdrive of the constant-gm devices over corners.
 xmp3  vbnc  vbp  avdd avdd sg13_lv_pmos w=4u  l=0.5u ad=1.2p as=1.2p pd=8.6u  ps=8.6u
-xrnc  vbnc  nc1  avss rppd w=0.5u l=22u
+xrnc  vbnc  nc1  avss rppd w=0.5u l=21u
 xmn3  nc1   nc1  avss avss sg13_lv_nmos w=1u  l=0.5u ad=0.3p as=0.3p pd=2.6u  ps=2.6u
 xmn4  vbpc  vbn  avss avss sg13_lv_nmos w=1u  l=0.5u ad=0.3p as=0.3p pd=2.6u  ps=2.6u
-xrpc  pc1   vbpc avss rppd w=0.5u l=52u
+xrpc  pc1   vbpc avss rppd w=0.5u l=32u
 xmp4  pc1   pc1  avdd avdd sg13_lv_pmos w=4u  l=0.5u ad=1.2p as=1.2p pd=8.6u  ps=8.6u
 
 * bias decoupling

@@ -12,7 +12,7 @@ xcmg   cmc    avss   cap_cmim w=8u l=8u
 
 * control current to the OTA top sources, 26 uA at cmc = vbn
 xmcm   vcmp   cmc    avss   avss  sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xmcd   vcmp   vcmp   avdd   avdd  sg13_lv_pmos w=8u l=0.5u ad=2.4p as=2.4p pd=16.6u ps=16.6u
+xmcd   vcmp   vcmp   avdd   avdd  sg13_lv_pmos w=8u l=0.5u ad=2.4p as=2.4p pd=16.6u ps=16.6u m=2
 
 * ---------------------------------------------------------------
 * refresh capacitors, set A on the outputs while ama is high

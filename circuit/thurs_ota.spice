@@ -22,11 +22,11 @@ xmsa   fa     vbn    avss   avss  sg13_lv_nmos w=6u l=0.5u ad=1.8p as=1.8p pd=12
 xmsb   fb     vbn    avss   avss  sg13_lv_nmos w=6u l=0.5u ad=1.8p as=1.8p pd=12.6u ps=12.6u m=2
 xmnca  n1a    vbnc   fa     avss  sg13_lv_nmos w=10u l=0.7u ad=3p as=3p pd=20.6u ps=20.6u m=4
 xmncb  n1b    vbnc   fb     avss  sg13_lv_nmos w=10u l=0.7u ad=3p as=3p pd=20.6u ps=20.6u m=4
-xmpca  n1a    vbpc   pa     avdd  sg13_lv_pmos w=10u l=0.4u ad=3p as=3p pd=20.6u ps=20.6u m=6
-xmpcb  n1b    vbpc   pb     avdd  sg13_lv_pmos w=10u l=0.4u ad=3p as=3p pd=20.6u ps=20.6u m=6
+xmpca  n1a    vbpc   pa     avdd  sg13_lv_pmos w=10u l=0.4u ad=3p as=3p pd=20.6u ps=20.6u m=10
+xmpcb  n1b    vbpc   pb     avdd  sg13_lv_pmos w=10u l=0.4u ad=3p as=3p pd=20.6u ps=20.6u m=10
 * top sources, set by the common-mode loop
-xmpma  pa     vcmp   avdd   avdd  sg13_lv_pmos w=9.5u l=0.5u ad=2.85p as=2.85p pd=19.6u ps=19.6u m=2
-xmpmb  pb     vcmp   avdd   avdd  sg13_lv_pmos w=9.5u l=0.5u ad=2.85p as=2.85p pd=19.6u ps=19.6u m=2
+xmpma  pa     vcmp   avdd   avdd  sg13_lv_pmos w=9.5u l=0.5u ad=2.85p as=2.85p pd=19.6u ps=19.6u m=4
+xmpmb  pb     vcmp   avdd   avdd  sg13_lv_pmos w=9.5u l=0.5u ad=2.85p as=2.85p pd=19.6u ps=19.6u m=4
 
 * ---------------------------------------------------------------
 * class-AB output, about 280 uA per side
