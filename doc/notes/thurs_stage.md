@@ -9,3 +9,19 @@ Two changes fixed it. The clock generator now holds both paths sampling while rs
 ## Relaxed tolerance
 
 A run with `reltol=1e-3` to save time stopped at 87.5 ns with "timestep too small" on the dvdd source. The stage benches keep `method=gear reltol=1e-4`.
+
+## Residue memory read as gain
+
+The stage bench converted its levels in one fixed order, in which each path B sample followed a path A sample of about -0.9 times its level. A memory of the previous sample then read as a gain error of -0.14% on path B, the pick set code 60 against 64 on path A, and the residue error came to 0.5 LSB at tt. The bench now gives each path predecessors of both signs in an order that leaves the previous residue and decision nearly independent of the sample's own level and decision, and the fit carries both as terms of their own (thurs/residue.py).
+
+## Memory from the previous decision
+
+With those terms in the fit the misfit at tt fell from 120 uV rms to 9 uV rms. The residue moves by +0.2 mV per step of the previous sample's decision (D of the other path), and by about 0.03% of the previous residue. The decision term is carried by the OTA inputs while both summing-node switches are open. When the amplifying path's summing-node switch (xmsum* in thurs_switches) turns off, its channel charge divides between the OTA input and the path's own network, and that network's impedance depends on which DAC switches hold its CS halves (PMOS to vrefp, NMOS to vrefn). At tt a differential charge of about -0.7 mV times D then stays on the floating OTA inputs until the next path's summing-node switch closes, and it adds to that path's residue. For D = 0 both sides see one PMOS and one NMOS, and the charge is close to zero. At ss_cold the gate edge is slower and the charge stays under 0.1 mV. Moving the input step ahead of the new path's tracking left the term unchanged, so it does not come through the input. A short across the OTA inputs that is closed while the summing-node switches turn off removes it.
+
+## Slow recovery from the start of a run
+
+The stage benches start from initial conditions because the switched-capacitor nodes have no operating point. With only vcmi, the CMFB node and the outputs set, the first 0.5 us of every run settled the vcmi buffer (the follower gate slewed from 0 V and vcmi recharged 38 pF with 25 uA), the OTA level shifts and the CMFB. The benches read that as memory and gain error. The start file now sets every capacitor that holds a level for longer than a phase, with the bias nodes set to their tt operating point.
+
+## Step control
+
+Device evaluation is about 85% of a stage run and half of it falls in the 2 ns after each rising clock edge. With `method=trap` the run took 26% fewer Newton iterations than with gear and moved no residue by more than 5.4 uV over 16 samples, against the 20 uV allowed. reltol stays at 1e-4.
