@@ -12,7 +12,7 @@
 * bias and vcmi
 .ic v(xdut.vbn)=0.47 v(xdut.xbias.xcbn.1)=0.47
 +   v(xdut.vbp)={vdd-0.534} v(xdut.xbias.xcbp.1)={vdd}
-+   v(xdut.vbpc)=0.39 v(xdut.vbnc)=0.589
++   v(xdut.vbpc)=0.49 v(xdut.vbnc)=0.585
 +   v(xdut.xbias.nres)=0.12 v(xdut.xbias.pc1)={vdd-0.533} v(xdut.xbias.nc1)=0.468
 +   v(xdut.xbias.vref)={0.268*vdd} v(xdut.xbias.xcref.1)={0.268*vdd}
 +   v(xdut.xbias.vrs)=0.85 v(xdut.xbias.vcs)=0.85
@@ -28,7 +28,7 @@
 
 * OTA branches, level shifts, their refresh sets and the Miller capacitors
 .ic v(xdut.xota.ntail)=0.81 v(xdut.xota.fa)=0.27 v(xdut.xota.fb)=0.27
-+   v(xdut.xota.pa)={vdd-0.314} v(xdut.xota.pb)={vdd-0.314} v(xdut.vcmp)={vdd-0.545}
++   v(xdut.xota.pa)={vdd-0.25} v(xdut.xota.pb)={vdd-0.25} v(xdut.vcmp)={vdd-0.51}
 +   v(xdut.xota.vgp)=0.6 v(xdut.xota.vgn)=0.56
 +   v(xdut.xota.n1a)=0.55 v(xdut.xota.n1b)=0.55
 +   v(xdut.xota.p1a)=0.59 v(xdut.xota.p1b)=0.59
