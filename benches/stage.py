@@ -43,8 +43,8 @@ SHORT_PER_PATH = 8
 SAVED = ("save v(voutp) v(voutn) v(dh) v(dl) v(pha) v(avdd) v(dvdd) v(vrefp_s) v(vrefn_s) v(vcm_s)"
          " i(vavdd) i(vdvdd) i(vrefp_src) i(vrefn_src) i(vcm_src)")
 
-# Trap takes about a fifth fewer steps than gear here and moved no residue by more
-# than 4 uV; reltol stays at 1e-4.
+# Trap takes about a quarter fewer Newton iterations than gear here and moved no
+# residue by more than 6 uV; reltol stays at 1e-4.
 METHOD = ".option method=trap"
 
 

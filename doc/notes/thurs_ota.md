@@ -11,3 +11,21 @@ The first cascode bias came from a long diode-connected NMOS. Its level tracked 
 
 ## Common-mode phase margin
 Lengthening the top PMOS sources to 1 um put the mirror pole at vcmp near the common-mode crossover and left 20 deg of margin. The sources are back at 0.5 um, the CMFB control branch carries 26 uA, and a capacitor at cmc halves the sense gain at high frequency.
+
+## PMOS cascodes in triode with bcs resistors
+With ss transistors, bcs resistors, 1.14 V and 85 C the PMOS cascodes xmpca and xmpcb kept -10.6 mV of Vds - Vdsat and the tail 36 mV. Two things meet there. The constant-gm current rises as the resistor falls, so the drop below avdd that sets vbpc grows and pushes the cascode sources down. The output NMOS also needs its highest gate level at that corner (n1a at 0.644 V against 0.549 V at tt), which leaves 0.50 V for the two PMOS devices of the folded branch. The cascodes are now 10 fingers wide and the top sources 4 fingers (the CMFB diode xmcd grew with them, so the mirror ratio is unchanged), which lowers their Vdsat by 16 mV and 40 mV. vbpc sits about 100 mV higher, and the lower vcmi gives the tail its margin. The table lists the smallest Vds - Vdsat of the OTA devices from the ota_op bench.
+
+| Case | Process, passives | Supply, temperature | Smallest margin (mV) | Device |
+|---|---|---|---|---|
+| tt | tt, typ | 1.20 V, 27 C | 62.0 | xmsa |
+| ss_cold | ss, wcs | 1.14 V, -20 C | 54.2 | xmpma |
+| ss_hot | ss, wcs | 1.14 V, 85 C | 63.2 | xmsa |
+| ff_hot | ff, bcs | 1.26 V, 85 C | 69.5 | xmnca |
+| ss_bcs_hot | ss, bcs | 1.14 V, 85 C | 52.7 | xmt |
+| ss_bcs_cold | ss, bcs | 1.14 V, -20 C | 58.0 | xmsa |
+| ff_wcs_hot | ff, wcs | 1.14 V, 85 C | 53.8 | xmnca |
+| ff_hot_low | ff, bcs | 1.14 V, 85 C | 66.3 | xmsa |
+
+The crossings are corners of `benches/review.toml`, so `signoff sim benches/review.toml ota_op --corner ss_bcs_hot` runs one of them. The window is narrow at ss with bcs resistors, where n1a leaves 0.50 V for the PMOS pair of the folded branch, and at ff with wcs resistors, where n1a falls to 0.50 V and squeezes the NMOS pair. A cascode bias that follows the output NMOS gate level would widen it.
+
+The larger CMFB diode lowered the mirror pole at vcmp, and the common-mode margin at ff_hot fell from 55 deg to 47 deg (limit 45).
