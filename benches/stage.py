@@ -169,7 +169,7 @@ def print_fits(fits, tag):
         print(f"{tag}gain_error_{path}_pct = {fit.gain_error_pct:.4f}")
         print(f"{tag}dac_step_{path}_v = {fit.dac_step_v:.6f}")
         print(f"{tag}offset_{path}_mv = {fit.input_offset_mv:.4f}")
-        print(f"{tag}zero_offset_{path}_mv = {1e3 * (fit.offsets_v[0] - (fit.offsets_v[1] + fit.offsets_v[-1]) / 2):.4f}")
+        print(f"{tag}zero_offset_{path}_mv = {1e3 * fit.zero_offset_v:.4f}")
         print(f"{tag}memory_{path}_pct = {fit.memory_pct:.4f}")
         print(f"{tag}decision_memory_{path}_mv = {1e3 * fit.decision_memory_v:.4f}")
         print(f"{tag}misfit_{path}_mv = {1e3 * fit.worst_misfit_v:.4f}")
@@ -205,6 +205,8 @@ def run(folder, corner_vdd, corner_temp, seeded):
     print_fits(fits, "")
     differences = [pick_hold_difference_pct(pick_fits[path], fits[path], code, TRIM_STEP_PCT, TRIM_MIDDLE)
                    for path, code in zip(("a", "b"), codes)]
+    # Only where the corner is the pick's own 1.2 V and 27 C does this test the fit;
+    # elsewhere it holds the drift over supply and temperature too.
     print(f"pick_hold_difference_a_pct = {differences[0]:.4f}")
     print(f"pick_hold_difference_b_pct = {differences[1]:.4f}")
     print(f"pick_hold_difference_pct = {max(abs(value) for value in differences):.4f}")

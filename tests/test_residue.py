@@ -49,7 +49,8 @@ def test_zero_decision_offset_stays_out_of_gain():
     # CS halves on opposite references move only the D = 0 residues
     result = fit_path(path_samples("a", gain=1.999, zero_offset=0.0007))
     assert result.gain == pytest.approx(1.999, abs=1e-9)
-    assert result.offsets_v[0] - (result.offsets_v[1] + result.offsets_v[-1]) / 2 == pytest.approx(0.0007, abs=1e-9)
+    assert result.zero_offset_v == pytest.approx(0.0007, abs=1e-9)
+    assert fit_path(path_samples("a", zero_offset=-0.0007)).zero_offset_v == pytest.approx(-0.0007, abs=1e-9)
     assert result.input_offset_mv == pytest.approx(0.7 / 1.999, abs=1e-6)
 
 

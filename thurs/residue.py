@@ -42,6 +42,11 @@ class PathFit:
         return self.offsets_v[0]
 
     @property
+    def zero_offset_v(self):
+        """Offset of the D = 0 residues against the mean of D = +1 and D = -1."""
+        return self.offsets_v[0] - (self.offsets_v[1] + self.offsets_v[-1]) / 2.0
+
+    @property
     def input_offset_mv(self):
         return 1e3 * self.offset_v / self.gain
 
