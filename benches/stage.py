@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from thurs.ngspice import Session, check_log, read_values  # noqa: E402
 from thurs.residue import (MeasurementError, Sample, decision_from_bits, fit_paths,  # noqa: E402
-                           pair_figures, pick_code, pick_hold_difference_pct, stage_figures)
+                           pair_figures, pick_code, pick_hold_differences, stage_figures)
 
 # ---------------------------------------------------------------
 # Timing and levels
@@ -203,13 +203,12 @@ def run(folder, corner_vdd, corner_temp, seeded):
         figures, fits = stage_figures(hold)
         figures["power_mw"] = 1e3 * values["hpower"]
     print_fits(fits, "")
-    differences = [pick_hold_difference_pct(pick_fits[path], fits[path], code, TRIM_STEP_PCT, TRIM_MIDDLE)
-                   for path, code in zip(("a", "b"), codes)]
     # Only where the corner is the pick's own 1.2 V and 27 C does this test the fit;
     # elsewhere it holds the drift over supply and temperature too.
-    print(f"pick_hold_difference_a_pct = {differences[0]:.4f}")
-    print(f"pick_hold_difference_b_pct = {differences[1]:.4f}")
-    print(f"pick_hold_difference_pct = {max(abs(value) for value in differences):.4f}")
+    differences = pick_hold_differences(pick_fits, fits, codes, TRIM_STEP_PCT, TRIM_MIDDLE)
+    print(f"pick_hold_difference_a_pct = {differences['a']:.4f}")
+    print(f"pick_hold_difference_b_pct = {differences['b']:.4f}")
+    print(f"pick_hold_difference_pct = {differences['worst']:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
     with open(folder / "samples.txt", "w") as table:

@@ -6,7 +6,7 @@ import pytest
 
 from thurs.residue import (LSB_V, MeasurementError, PathFit, Sample, decision_from_bits,
                            fit_path, fit_paths, pair_figures, pick_code, pick_hold_difference_pct,
-                           residue_errors, stage_figures)
+                           pick_hold_differences, residue_errors, stage_figures)
 
 LEVELS = np.linspace(-0.375, 0.375, 16)
 
@@ -158,6 +158,16 @@ def test_pick_hold_difference_known_answer():
     assert pick_hold_difference_pct(pick, fit(gain=1.9998), 66, 0.03) == pytest.approx(-0.01, abs=1e-9)
     with pytest.raises(MeasurementError):
         pick_hold_difference_pct(pick, hold, 66, 0.0)
+
+
+@pytest.mark.parametrize("hold_a,hold_b", [(2.0002, 1.9996), (1.9996, 2.0002)])
+def test_worst_pick_hold_difference_either_order(hold_a, hold_b):
+    picks = {"a": fit(gain=2.0012), "b": fit(gain=2.0012)}
+    holds = {"a": fit(gain=hold_a), "b": fit(gain=hold_b)}
+    differences = pick_hold_differences(picks, holds, (66, 66), 0.03)
+    # predicted hold is 0 %; the holds read +0.01 % and -0.02 %
+    assert differences["worst"] == pytest.approx(0.02, abs=1e-9)
+    assert differences["a"] == pytest.approx(50 * (hold_a - 2.0), abs=1e-9)
 
 
 # Bad input

@@ -161,3 +161,12 @@ def pick_hold_difference_pct(pick, hold, code, step_pct, middle=64):
         raise MeasurementError("trim step must be positive")
     predicted = pick.gain_error_pct - (code - middle) * step_pct
     return hold.gain_error_pct - predicted
+
+
+def pick_hold_differences(pick_fits, hold_fits, codes, step_pct, middle=64):
+    """Per-path pick-hold differences and the larger magnitude of the two."""
+    figures = {}
+    for path, code in zip(("a", "b"), codes):
+        figures[path] = pick_hold_difference_pct(pick_fits[path], hold_fits[path], code, step_pct, middle)
+    figures["worst"] = max(abs(figures["a"]), abs(figures["b"]))
+    return figures
