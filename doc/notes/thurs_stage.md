@@ -22,6 +22,14 @@ With those terms in the fit the misfit at tt fell from 120 uV rms to 9 uV rms. T
 
 The stage benches start from initial conditions because the switched-capacitor nodes have no operating point. With only vcmi, the CMFB node and the outputs set, the first 0.5 us of every run settled the vcmi buffer (the follower gate slewed from 0 V and vcmi recharged 38 pF with 25 uA), the OTA level shifts and the CMFB. The benches read that as memory and gain error. The start file now sets every capacitor that holds a level for longer than a phase, with the bias nodes set to their tt operating point.
 
+## Recovery after reset
+
+With those initial conditions every residue of the stage bench, from the first judged sample (the third edge after rst_n rises, 57 ns later), lies within 20 uV of its path's fit at tt and at ss_cold, and no trend with time shows. A run at tt that asserted rst_n for 52 ns after 12 samples converted the second sample after the release (32 ns after it) within 15 uV of the fit, and the first within 0.1 mV, because its predecessor is the residue left in reset. The same run at ss_cold matched the residues after the start within 33 uV from the second sample and within 5 uV after 0.2 us. vcmi moves by about 1.4 mV when reset is released and recovers in about 0.1 us, and in steady state it varies by less than 0.05 mV from one sampling instant to the next.
+
+From a supply ramp with every capacitor empty, vcmi itself takes 0.49 us at tt and 0.64 us at ss_cold to come within 1 mV, because the follower's 45 uA recharges 38 pF. A chip sees that once at power-up, and the benches skip it through their initial conditions.
+
 ## Step control
 
-Device evaluation is about 85% of a stage run and half of it falls in the 2 ns after each rising clock edge. With `method=trap` the run took 26% fewer Newton iterations than with gear and moved no residue by more than 5.4 uV over 16 samples, against the 20 uV allowed. reltol stays at 1e-4.
+Device evaluation is 89% of a stage run, and of about 400 accepted time points in a 25 ns phase 260 fall in the 2.2 ns after the rising clock edge, where the clock generator, comparators, sub-DAC and bootstraps switch one after the other, 100 after the falling edge and 40 in the rest. About a quarter of the attempted points are rejected. With `method=trap` the run took 26% fewer Newton iterations than with gear and moved no residue by more than 5.4 uV over 16 samples, against the 20 uV allowed. reltol stays at 1e-4.
+
+A stage run at tt took 10.7, 13.8 and 12.0 CPU minutes in three runs (the spread follows the load of the machine), against 17.5 before. It simulates 52 phases at about 13 s each: a pick of 8 levels a path and a hold of 16 levels a path, each behind two warm-up phases. The hold alone takes about 7 minutes, so 8 minutes cannot be met with a pick on top of it at this cost per phase. A mismatch seed holds the 8-level set too and took 7.8 to 9.4 CPU minutes.
