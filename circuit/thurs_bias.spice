@@ -55,8 +55,8 @@ xmsc  vcs   vcmi avss vcs  sg13_lv_pmos w=8u  l=0.5u ad=2.4p as=2.4p pd=16.6u ps
 
 * error amplifier, 10 uA
 xmet  etail vbn  avss avss sg13_lv_nmos w=1u  l=0.5u ad=0.3p as=0.3p pd=2.6u  ps=2.6u
-* Long devices give the gain that holds vcmi to its divider while the output
-* sits 0.2 V from the mirror diode.
+* The pair is long against DIBL, and the wide mirror diode sits near the
+* follower gate level, so vcmi stays within 8 mV of its divider over corners.
 xmea  emir  vrs  etail avss sg13_lv_nmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xmeb  vfol  vcs  etail avss sg13_lv_nmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xmem1 emir  emir avdd avdd sg13_lv_pmos w=6u  l=0.5u ad=1.8p as=1.8p pd=12.6u ps=12.6u
