@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: test signoff pytest stage bench review layout png
+.PHONY: test signoff pytest stage bench review crossings layout png
 
 test: pytest layout signoff
 
@@ -49,5 +49,16 @@ review:
 	for corner in tt ss_cold ss_hot ff_hot; do \
 	    for bench in switch ota_op clockgen subdac; do \
 	        signoff sim $(REVIEW) $$bench --corner $$corner --out build/review/$${bench}_$$corner || exit 1; \
+	    done; \
+	done
+
+# Each block's shortest bench at the crossings of the ranges
+CROSSINGS := ss_cold ss_bcs_hot ss_bcs_cold ff_wcs_hot ff_hot_low ff_cold_high
+BLOCK_BENCHES := comparator trim stability startup ota_op switch clockgen subdac
+
+crossings: layout
+	for corner in $(CROSSINGS); do \
+	    for bench in $(BLOCK_BENCHES); do \
+	        signoff sim $(REVIEW) $$bench --corner $$corner --out build/crossings/$${bench}_$$corner || exit 1; \
 	    done; \
 	done
