@@ -41,3 +41,9 @@ def test_failed_measure_is_reported():
 
 def test_clean_log_passes():
     check_log((CASES / "meas_output.txt").read_text())
+
+
+def test_figure_named_error_is_not_a_fault():
+    check_log("threshold_error_mv = 2.44\nerror_50_mv = 0.0011\n")
+    with pytest.raises(MeasurementError):
+        check_log("threshold_error_mv = 2.44\nError: no such vector vres\n")

@@ -28,7 +28,10 @@ def read_values(text, names):
 
 
 def check_log(text):
+    # A figure such as `threshold_error_mv = 2.4` is a result, not a complaint
     for line in text.splitlines():
+        if VALUE_LINE.match(line):
+            continue
         if FATAL.search(line) and "warning" not in line.lower():
             raise MeasurementError(f"ngspice reported: {line.strip()}")
 
