@@ -48,6 +48,10 @@ SAVED = ("save v(voutp) v(voutn) v(dh) v(dl) v(pha) v(avdd) v(dvdd) v(vrefp_s) v
 # (default 10 aC) saves another quarter and moved no residue by more than 6 uV.
 METHOD = ".option method=trap chgtol=3e-14"
 
+# Where the pick's run may go on into the hold, it pauses 5 ns into the phase
+# after the last pick sample, clear of the clock edge's activity.
+PAUSE_NS = 5.0
+
 
 def sample_plan(per_path):
     """Edge, path, level and whether it is judged, warm-up edges first."""
@@ -114,7 +118,7 @@ def transient(plan):
     return f"tran 20p {edge_ns(plan[-1][0] + 1) + 1.0:.3f}n 0 0.5n uic"
 
 
-def measure_commands(plan, tag):
+def measure_commands(plan, tag, power_plan=None):
     commands = ["let vres = v(voutp) - v(voutn)",
                 "let pwr = -(v(avdd)*i(vavdd) + v(dvdd)*i(vdvdd) + v(vrefp_s)*i(vrefp_src)"
                 " + v(vrefn_s)*i(vrefn_src) + v(vcm_s)*i(vcm_src))"]
@@ -127,7 +131,7 @@ def measure_commands(plan, tag):
             name = f"{tag}{quantity}{edge}"
             commands.append(f"meas tran {name} find {node} at={time:.4f}n")
             names.append(name)
-    judged = [step for step in plan if step[3]]
+    judged = [step for step in (power_plan or plan) if step[3]]
     first, last = edge_ns(judged[0][0]), edge_ns(judged[-1][0] + 1)
     commands.append(f"meas tran {tag}power avg pwr from={first:.4f}n to={last:.4f}n")
     names.append(f"{tag}power")
@@ -154,14 +158,51 @@ def samples_from(values, plan, tag, supply):
     return samples
 
 
-def simulate(session, plan, tag, codes, supply, temperature):
-    commands, names = measure_commands(plan, tag)
+def start_commands(codes, supply, temperature):
     alter = [f"alterparam {setting}" for setting in trim_params(*codes)]
-    text = session.command(alter + [f"alterparam vdd={supply}", "reset", f"option temp={temperature}",
-                                    transient(plan)] + commands)
+    return alter + [f"alterparam vdd={supply}", "reset", f"option temp={temperature}", "delete all"]
+
+
+def simulate(session, plan, tag, codes, supply, temperature):
+    """One run from reset at fixed trim codes."""
+    commands, names = measure_commands(plan, tag)
+    text = session.command(start_commands(codes, supply, temperature) + [transient(plan)] + commands)
     check_log(text)
     values = read_values(text, names)
     return samples_from(values, plan, tag, supply), values
+
+
+def pause_ns(plan):
+    return edge_ns(plan[-1][0] + 1) + PAUSE_NS
+
+
+def can_continue(pick_plan, hold_plan):
+    """A hold whose plan starts with the pick's own edges and levels."""
+    head = [step[:3] for step in hold_plan[:len(pick_plan)]]
+    return len(hold_plan) >= len(pick_plan) and head == [step[:3] for step in pick_plan]
+
+
+def simulate_pick(session, pick_plan, hold_plan):
+    """The pick at the middle codes. Its transient is laid out to the hold's
+    length and pauses after the last pick sample, so that it can go on."""
+    commands, names = measure_commands(pick_plan, "p")
+    text = session.command(start_commands((TRIM_MIDDLE, TRIM_MIDDLE), PICK_VDD, PICK_TEMP)
+                           + [f"stop when time > {pause_ns(pick_plan):.4f}n", transient(hold_plan)]
+                           + commands)
+    check_log(text)
+    values = read_values(text, names)
+    return samples_from(values, pick_plan, "p", PICK_VDD), values
+
+
+def continue_pick(session, pick_plan, hold_plan, values):
+    """Hold samples from the paused pick run, for codes and conditions equal to the pick's."""
+    if len(hold_plan) == len(pick_plan):
+        return samples_from(values, hold_plan, "p", PICK_VDD), values
+    commands, names = measure_commands(hold_plan[len(pick_plan):], "p", hold_plan)
+    text = session.command(["delete all", "resume"] + commands)
+    check_log(text)
+    values = {**values, **read_values(text, names)}
+    return samples_from(values, hold_plan, "p", PICK_VDD), values
 
 
 def print_fits(fits, tag):
@@ -176,22 +217,35 @@ def print_fits(fits, tag):
         print(f"{tag}misfit_{path}_mv = {1e3 * fit.worst_misfit_v:.4f}")
 
 
+def same_conditions(supply, temperature):
+    return abs(supply - PICK_VDD) < 1e-6 and abs(temperature - PICK_TEMP) < 1e-6
+
+
 def run(folder, corner_vdd, corner_temp, seeded):
     # A mismatch seed is judged on the path comparison only, at tt, so it holds
     # the short level set too.
     pick_plan = sample_plan(SHORT_PER_PATH)
     hold_plan = pick_plan if seeded else sample_plan(len(LEVELS_A))
+    if not can_continue(pick_plan, hold_plan):
+        raise MeasurementError("the hold's plan does not start with the pick's")
     deck = write_deck(folder, hold_plan)
     session = Session(deck, folder / "stage_ngspice.log")
     try:
         session.command(["set num_threads=1", SAVED])
-        pick, _ = simulate(session, pick_plan, "p", (TRIM_MIDDLE, TRIM_MIDDLE), PICK_VDD, PICK_TEMP)
+        pick, pick_values = simulate_pick(session, pick_plan, hold_plan)
         pick_fits = fit_paths(pick)
         codes = tuple(pick_code(pick_fits[path], TRIM_STEP_PCT) for path in ("a", "b"))
         print_fits(pick_fits, "pick_")
         print(f"trim_code_a = {codes[0]}")
         print(f"trim_code_b = {codes[1]}")
-        hold, values = simulate(session, hold_plan, "h", codes, corner_vdd, corner_temp)
+        # A hold from reset at the pick's own codes, supply and temperature
+        # repeats the pick's run exactly, so that run goes on instead.
+        if codes == (TRIM_MIDDLE, TRIM_MIDDLE) and same_conditions(corner_vdd, corner_temp):
+            hold, values = continue_pick(session, pick_plan, hold_plan, pick_values)
+            power = values.get("ppower")
+        else:
+            hold, values = simulate(session, hold_plan, "h", codes, corner_vdd, corner_temp)
+            power = values["hpower"]
     finally:
         status = session.close()
     if status != 0:
@@ -202,7 +256,7 @@ def run(folder, corner_vdd, corner_temp, seeded):
         figures = pair_figures(fits)
     else:
         figures, fits = stage_figures(hold)
-        figures["power_mw"] = 1e3 * values["hpower"]
+        figures["power_mw"] = 1e3 * power
     print_fits(fits, "")
     # Only where the corner is the pick's own 1.2 V and 27 C does this test the fit;
     # elsewhere it holds the drift over supply and temperature too.

@@ -113,3 +113,130 @@ def test_input_steps_before_each_sample():
     # each level is reached 1 ns after its ramp starts, 3 ns after the previous edge
     assert times[1] == pytest.approx(stage.edge_ns(-1) + 3.0)
     assert float(points[-1]) == pytest.approx(stage.LEVELS_B[1])
+
+
+# Pick and hold in one run
+class FakeSession:
+    """Answers meas commands with ideal residues of a path gain; records every command."""
+
+    def __init__(self, deck=None, log=None, gain_error_pct=0.0, supply=1.2, drop=None):
+        self.gain = 2.0 * (1 + gain_error_pct / 100)
+        self.supply = supply
+        self.drop = drop
+        self.sent = []
+        self.levels = {edge: level for edge, _, level, _ in stage.sample_plan(len(stage.LEVELS_A))}
+
+    def command(self, lines):
+        self.sent.append(list(lines))
+        output = []
+        for line in lines:
+            if not line.startswith("meas tran "):
+                continue
+            name = line.split()[2]
+            if name == self.drop:
+                continue
+            quantity = name[1:].rstrip("0123456789")
+            if quantity == "power":
+                output.append(f"{name} = 1.5e-03")
+                continue
+            edge = int(name[1 + len(quantity):])
+            level = self.levels[edge]
+            d = decision(level)
+            value = {"res": self.gain * level - 0.4 * d,
+                     "dh": self.supply if d == 1 else 0.0,
+                     "dl": self.supply if d == -1 else 0.0,
+                     "pha": self.supply if edge % 2 == 0 else 0.0}[quantity]
+            output.append(f"{name:<20}=  {value:e}")
+        return "\n".join(output) + "\n"
+
+    def close(self):
+        return 0
+
+
+def test_pick_pauses_after_its_last_sample_inside_the_hold_run():
+    pick, hold = stage.sample_plan(stage.SHORT_PER_PATH), stage.sample_plan(len(stage.LEVELS_A))
+    assert stage.can_continue(pick, hold)
+    fake = FakeSession()
+    samples, _ = stage.simulate_pick(fake, pick, hold)
+    assert len(samples) == 16
+    sent = fake.sent[0]
+    # 5 ns after edge 18, which ends B's last pick sample; the transient runs to the hold's end
+    assert "stop when time > 492.5000n" in sent
+    assert sent.index("stop when time > 492.5000n") < sent.index(stage.transient(hold))
+    assert "delete all" in sent[:sent.index("stop when time > 492.5000n")]
+    assert not any(line.startswith("meas tran pres18 ") for line in sent)
+
+
+def test_plans_that_differ_cannot_continue():
+    pick, hold = stage.sample_plan(stage.SHORT_PER_PATH), stage.sample_plan(len(stage.LEVELS_A))
+    assert not stage.can_continue(hold, pick)
+    changed = list(hold)
+    changed[5] = (5, changed[5][1], 0.11, True)
+    assert not stage.can_continue(pick, changed)
+
+
+def test_continued_hold_reads_the_rest_and_power_over_the_whole_hold():
+    pick, hold = stage.sample_plan(stage.SHORT_PER_PATH), stage.sample_plan(len(stage.LEVELS_A))
+    fake = FakeSession(gain_error_pct=0.01)
+    _, values = stage.simulate_pick(fake, pick, hold)
+    samples, values = stage.continue_pick(fake, pick, hold, values)
+    assert len(samples) == 32
+    sent = fake.sent[1]
+    assert sent[:2] == ["delete all", "resume"]
+    assert not any(line.startswith("meas tran pres17 ") for line in sent)
+    assert any(line.startswith("meas tran pres33 ") for line in sent)
+    assert f"meas tran ppower avg pwr from={stage.edge_ns(2):.4f}n to={stage.edge_ns(34):.4f}n" in sent
+    assert values["ppower"] == pytest.approx(1.5e-3)
+
+
+def test_continued_hold_missing_measure_fails():
+    pick, hold = stage.sample_plan(stage.SHORT_PER_PATH), stage.sample_plan(len(stage.LEVELS_A))
+    fake = FakeSession(drop="pres30")
+    _, values = stage.simulate_pick(fake, pick, hold)
+    with pytest.raises(MeasurementError):
+        stage.continue_pick(fake, pick, hold, values)
+
+
+def run_with(monkeypatch, tmp_path, gain_error_pct, supply=1.2, temperature=27.0, seeded=False):
+    fakes = []
+
+    def session(deck, log):
+        fakes.append(FakeSession(gain_error_pct=gain_error_pct, supply=supply))
+        return fakes[-1]
+
+    monkeypatch.setattr(stage, "Session", session)
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    stage.run(tmp_path, supply, temperature, seeded)
+    return [line for command in fakes[0].sent for line in command]
+
+
+def test_hold_goes_on_from_the_pick_at_its_own_codes_and_conditions(monkeypatch, tmp_path, capsys):
+    sent = run_with(monkeypatch, tmp_path, 0.0)
+    assert "resume" in sent
+    assert sum(line.startswith("tran ") for line in sent) == 1
+    assert "trim_code_a = 64" in capsys.readouterr().out
+    assert len((tmp_path / "samples.txt").read_text().splitlines()) == 48
+
+
+@pytest.mark.parametrize("gain_error_pct,supply,temperature", [(0.063, 1.2, 27.0), (0.0, 1.14, -20.0)])
+def test_hold_starts_from_reset_otherwise(monkeypatch, tmp_path, gain_error_pct, supply, temperature):
+    sent = run_with(monkeypatch, tmp_path, gain_error_pct, supply, temperature)
+    assert "resume" not in sent
+    assert sum(line.startswith("tran ") for line in sent) == 2
+    second = sent[[i for i, line in enumerate(sent) if line.startswith("tran ")][0] + 1:]
+    # the paused pick's stop must not stop the hold
+    assert second.index("delete all") < [i for i, line in enumerate(second) if line.startswith("tran ")][0]
+    assert f"alterparam vdd={supply}" in second
+    if gain_error_pct:
+        assert "alterparam ta1=1" in second
+
+
+def test_seed_at_the_middle_codes_reuses_the_pick(monkeypatch, tmp_path, capsys):
+    sent = run_with(monkeypatch, tmp_path, 0.0, seeded=True)
+    assert "resume" not in sent
+    assert sum(line.startswith("tran ") for line in sent) == 1
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_mismatch_pct"]) == pytest.approx(0, abs=1e-9)
+    assert "power_mw" not in printed
+    assert len((tmp_path / "samples.txt").read_text().splitlines()) == 32
