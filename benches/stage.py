@@ -46,7 +46,9 @@ SAVED = ("save v(voutp) v(voutn) v(dh) v(dl) v(pha) v(avdd) v(dvdd) v(vrefp_s) v
 # Trap takes about a quarter fewer Newton iterations than gear here and moved no
 # residue by more than 6 uV; reltol stays at 1e-4. A charge tolerance of 30 aC
 # (default 10 aC) saves another quarter and moved no residue by more than 6 uV.
-METHOD = ".option method=trap chgtol=3e-14"
+# abstol 0.1 nA and vntol 10 uV save about 3% of the iterations and moved no
+# residue by more than 0.1 uV.
+METHOD = ".option method=trap chgtol=3e-14 abstol=1e-10 vntol=1e-5"
 
 # Where the pick's run may go on into the hold, it pauses 5 ns into the phase
 # after the last pick sample, clear of the clock edge's activity.
@@ -114,8 +116,10 @@ def write_deck(folder, plan):
 def transient(plan):
     # The switched-capacitor nodes have no operating point, so the run starts
     # from the bench's initial conditions during reset. TMAX defaults to TSTEP,
-    # which would hold every step at 20 ps.
-    return f"tran 20p {edge_ns(plan[-1][0] + 1) + 1.0:.3f}n 0 0.5n uic"
+    # which would hold every step at 20 ps; 1 ns moved no residue by more than
+    # 1.2 uV against 0.5 ns. The run ends 0.1 ns after the last edge, ahead of
+    # that edge's switching.
+    return f"tran 20p {edge_ns(plan[-1][0] + 1) + 0.1:.3f}n 0 1n uic"
 
 
 def measure_commands(plan, tag, power_plan=None):
@@ -242,7 +246,7 @@ def run(folder, corner_vdd, corner_temp, seeded):
         # repeats the pick's run exactly, so that run goes on instead.
         if codes == (TRIM_MIDDLE, TRIM_MIDDLE) and same_conditions(corner_vdd, corner_temp):
             hold, values = continue_pick(session, pick_plan, hold_plan, pick_values)
-            power = values.get("ppower")
+            power = values["ppower"]
         else:
             hold, values = simulate(session, hold_plan, "h", codes, corner_vdd, corner_temp)
             power = values["hpower"]
