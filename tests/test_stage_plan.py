@@ -240,3 +240,15 @@ def test_seed_at_the_middle_codes_reuses_the_pick(monkeypatch, tmp_path, capsys)
     assert float(printed["gain_mismatch_pct"]) == pytest.approx(0, abs=1e-9)
     assert "power_mw" not in printed
     assert len((tmp_path / "samples.txt").read_text().splitlines()) == 32
+
+
+def test_transient_covers_every_read_and_the_power_window():
+    hold = stage.sample_plan(len(stage.LEVELS_A))
+    words = stage.transient(hold).split()
+    stop = float(words[2][:-1])
+    assert words[-2:] == ["1n", "uic"]
+    commands, _ = stage.measure_commands(hold, "h")
+    times = [float(line.split("at=")[1][:-1]) for line in commands if " at=" in line]
+    power_end = float(commands[-1].split("to=")[1][:-1])
+    assert power_end == pytest.approx(stage.edge_ns(34))
+    assert max(times) < power_end < stop <= power_end + 0.1 + 1e-9
