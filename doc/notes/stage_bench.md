@@ -8,7 +8,7 @@ A run simulates a pick (reset, two warm-up phases, then 8 levels a path at code 
 
 ## 2. Attempts
 
-The target is 8 CPU minutes (480 s) for `signoff sim signoff/thurs.toml stage --corner tt --samples 0`. Each attempt was judged by that full run, or by a pick-length run (reset, two warm-up phases, 8 levels a path at code 64) against the pick of the reference run. CPU seconds are the user time of the command. A residue move is the largest change of a judged residue against the reference run, over samples whose levels and predecessors are the same in both runs. The CPU time of one run moves by about 10% with the load of the machine, so the pick-length runs also give Newton iterations.
+The target is 8 CPU minutes (480 s) for `signoff sim signoff/thurs.toml stage --corner tt --samples 0`. Each attempt was judged by that full run, or by a pick-length run (reset, two warm-up phases, 8 levels a path at code 64) against the pick of the reference run. CPU seconds are the user time of the command, or of ngspice for a pick-length run. A residue move is the largest change of a judged residue against the reference run, over samples whose levels and predecessors are the same in both runs. The CPU time of one run moves by about 10% with the load of the machine, so the pick-length runs also give Newton iterations.
 
 The attempts are listed in the following table.
 
@@ -21,9 +21,9 @@ The attempts are listed in the following table.
 | 4 | TMAX 1 ns | pick length | 287 | 20316 | 1.2 uV | kept |
 | 5 | TMAX 2.5 ns | pick length | 284 | 20106 | 1.2 uV | not taken, 1% over attempt 4 |
 | 6 | TMAX 1 ns, abstol 0.1 nA, vntol 10 uV | pick length | 257 | 19790 | 1.2 uV, 0.1 uV against attempt 4 | kept |
-| 7 | Attempts 2 and 6, run ending 0.1 ns after the last edge | full | 529 | | 6 uV | kept |
+| 7 | Attempts 2 and 6, run ending 0.1 ns after the last edge | full, two runs | 529 and 505 | | 6 uV | kept |
 
-With attempt 7 the run at tt costs 8.6 to 8.8 CPU minutes against 13.9, and the target is not met. No printed figure moved by more than a 6 uV residue move explains. The zero offsets and decision memories moved by up to 1.7 uV, the gain errors by up to 0.0004%, and offset_difference_mv by 0.34 uV (0.057177 against 0.056838). A shorter hold would meet the target but moves the figures (section 5).
+With attempt 7 the run at tt costs 8.4 to 8.8 CPU minutes against 13.9, and the target is not met. Its two runs printed the same figures. No printed figure moved by more than a 6 uV residue move explains. The zero offsets and decision memories moved by up to 1.7 uV, the gain errors by up to 0.0004%, and offset_difference_mv by 0.34 uV (0.057177 against 0.056838). A shorter hold would meet the target but moves the figures (section 5).
 
 The ss_cold run of the same bench (two runs, TMAX 0.5 ns) took 820 CPU s, codes 64 and 63.
 
@@ -57,4 +57,4 @@ With attempt 7, 12 levels a path would cost about 27.5 phases, or about 400 CPU 
 
 ## 6. Warm-up phases
 
-The first residue after reset has the reset state, not a measured residue, as its predecessor, so at least one warm-up phase is needed. Against the reference run's hold fit, path B's residue at the second edge after reset (the second warm-up phase) lies 114 uV off at tt and 3.9 mV off at ss_cold, where the first residue after reset (0.39 V for a -0.3 V input) is not yet a residue at all. Both warm-up phases stay. Leaving each early sample out of its own fit shows the first judged sample (third edge) 19 uV off at tt and 98 uV off at ss_cold, against up to 116 uV for the next five samples, so at ss_cold the fit's scatter cannot tell whether a third warm-up phase would help.
+The first residue after reset has the reset state, not a measured residue, as its predecessor, so at least one warm-up phase is needed. Against the hold fit of its own run, path B's residue at the second edge after reset (the second warm-up phase) lies 114 uV off at tt and 3.9 mV off at ss_cold, where the first residue after reset (0.39 V for a -0.3 V input) is not yet a residue at all. Both warm-up phases stay. Leaving each early sample out of its own fit shows the first judged sample (third edge) 19 uV off at tt and 98 uV off at ss_cold, against up to 116 uV for the next five samples, so at ss_cold the fit's scatter cannot tell whether a third warm-up phase would help.

@@ -32,4 +32,4 @@ From a supply ramp with every capacitor empty, vcmi itself takes 0.49 us at tt a
 
 Device evaluation is 89% of a stage run, and of about 400 accepted time points in a 25 ns phase 260 fall in the 2.2 ns after the rising clock edge, where the clock generator, comparators, sub-DAC and bootstraps switch one after the other, 100 after the falling edge and 40 in the rest. About a quarter of the attempted points are rejected. With `method=trap` the run took 26% fewer Newton iterations than with gear and moved no residue by more than 5.4 uV over 16 samples, against the 20 uV allowed. reltol stays at 1e-4.
 
-A stage run at tt took 10.7, 13.8 and 12.0 CPU minutes in three runs (the spread follows the load of the machine), against 17.5 before. It simulates 52 phases at about 13 s each: a pick of 8 levels a path and a hold of 16 levels a path, each behind two warm-up phases. The hold alone takes about 7 minutes, so 8 minutes cannot be met with a pick on top of it at this cost per phase. A mismatch seed holds the 8-level set too and took 7.8 to 9.4 CPU minutes. Where the codes stay at 64 and the corner is the pick's own, the hold now continues the pick's run, and a run at tt takes about 8.7 CPU minutes (the stage bench cost notes, section 2).
+A stage run at tt took 10.7, 13.8 and 12.0 CPU minutes in three runs (the spread follows the load of the machine), against 17.5 before. It simulates 52 phases at about 13 s each: a pick of 8 levels a path and a hold of 16 levels a path, each behind two warm-up phases. The hold alone takes about 7 minutes, so 8 minutes cannot be met with a pick on top of it at this cost per phase. A mismatch seed holds the 8-level set too and took 7.8 to 9.4 CPU minutes. Where the codes stay at 64 and the corner is the pick's own, the hold now continues the pick's run, and a run at tt takes 8.4 to 8.8 CPU minutes (the stage bench cost notes, section 2).
