@@ -58,3 +58,9 @@ With attempt 7, 12 levels a path would cost about 27.5 phases, or about 400 CPU 
 ## 6. Warm-up phases
 
 The first residue after reset has the reset state, not a measured residue, as its predecessor, so at least one warm-up phase is needed. Against the hold fit of its own run, path B's residue at the second edge after reset (the second warm-up phase) lies 114 uV off at tt and 3.9 mV off at ss_cold, where the first residue after reset (0.39 V for a -0.3 V input) is not yet a residue at all. Both warm-up phases stay. Leaving each early sample out of its own fit shows the first judged sample (third edge) 19 uV off at tt and 98 uV off at ss_cold, against up to 116 uV for the next five samples, so at ss_cold the fit's scatter cannot tell whether a third warm-up phase would help.
+
+## 7. Mismatch seeds
+
+A seed is judged on gain mismatch after trim and on the offset difference, and holds the pick's 8 levels a path. At codes 64 it needs the pick's run only. Otherwise the hold runs from reset at the trimmed codes, because a code change within the run shifts the offsets (section 3). A plan of fewer than 8 levels a path leaves the 6-term fit without a check of its misfit (the residue module asks for 2 samples more than terms), and the gain it reads depends on the levels (section 4), so the seed plan is unchanged.
+
+`signoff sim signoff/thurs.toml stage --corner tt --samples 2 -j 1` took 1572 CPU s for the nominal run and two seeds. The two seeds picked codes 63 and 62, and 63 and 61, so each ran pick and hold from reset (39 phases), about 8.6 and 9.9 minutes each by the log times. They read gain mismatch 0.0117% and 0.0158% and offset difference 0.056 mV and 0.488 mV.
