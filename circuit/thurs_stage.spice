@@ -8,7 +8,8 @@
 * ---------------------------------------------------------------
 * Clocks and sub-DAC logic
 * ---------------------------------------------------------------
-xclock  clk rst_n pha ss bpa bpb smpa smpa_b smpb smpb_b ama ama_b amb amb_b lat dck
+xclock  clk rst_n pha ss bpa bpb smpa smpa_b bia smpb smpb_b bib
++       ama ama_b amb amb_b fla fla_b bfa flb flb_b bfb short lat dck
 +       dvdd dvss thurs_clockgen
 xsubdac qh ql dck pha ama amb rst_n dh dl
 +       ua_p1 ua_p2 ua_n1 ua_n2 da_p1 da_p2 da_n1 da_n2
@@ -32,7 +33,7 @@ xcore   vinp vinn vcmi vcm
 xswitch vinp vinn voutp voutn sump sumn vrefp vrefn
 +       tap1 tap2 sap cfap gap tan1 tan2 san cfan gan
 +       tbp1 tbp2 sbp cfbp gbp tbn1 tbn2 sbn cfbn gbn
-+       smpa smpa_b smpb smpb_b ama ama_b amb amb_b
++       smpa smpa_b bia smpb smpb_b bib ama amb fla fla_b bfa flb flb_b bfb short
 +       ua_p1 ua_p2 ua_n1 ua_n2 da_p1 da_p2 da_n1 da_n2
 +       ub_p1 ub_p2 ub_n1 ub_n2 db_p1 db_p2 db_n1 db_n2 avdd avss thurs_switches
 
@@ -55,6 +56,17 @@ xwamb   amb   dvss cparasitic c=30f
 xwsmpa  smpa  dvss cparasitic c=30f
 xwsmpb  smpb  dvss cparasitic c=30f
 xwlat   lat   dvss cparasitic c=20f
+xwsmpab smpa_b dvss cparasitic c=30f
+xwsmpbb smpb_b dvss cparasitic c=30f
+xwbia   bia   dvss cparasitic c=30f
+xwbib   bib   dvss cparasitic c=30f
+xwfla   fla   dvss cparasitic c=30f
+xwflab  fla_b dvss cparasitic c=30f
+xwflb   flb   dvss cparasitic c=30f
+xwflbb  flb_b dvss cparasitic c=30f
+xwbfa   bfa   dvss cparasitic c=30f
+xwbfb   bfb   dvss cparasitic c=30f
+xwshort short dvss cparasitic c=30f
 
 * Summing and output nets between core and amplifier
 xwsump  sump  avss cparasitic c=15f
