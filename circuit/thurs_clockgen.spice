@@ -24,9 +24,9 @@ xss     ss       ss_i            dvdd dvss  sg13g2_inv_8
 
 * Reset holds both paths sampling, so every plate of the core has a defined level.
 xphr    phr      ph_n rst_n      dvdd dvss  sg13g2_nand2_1
-xbpan   bpa_n    ss ph_n         dvdd dvss  sg13g2_nand2_1
+xbpan   bpa_n    ss ph_n         dvdd dvss  sg13g2_nand2_2
 xbpa    bpa      bpa_n           dvdd dvss  sg13g2_inv_8
-xbpbn   bpb_n    ss phr          dvdd dvss  sg13g2_nand2_1
+xbpbn   bpb_n    ss phr          dvdd dvss  sg13g2_nand2_2
 xbpb    bpb      bpb_n           dvdd dvss  sg13g2_inv_8
 
 * ---------------------------------------------------------------
@@ -75,13 +75,14 @@ xamb    amb      amb_n           dvdd dvss  sg13g2_inv_16
 xambi   amb_i    amb_n           dvdd dvss  sg13g2_inv_2
 xambb   amb_b    amb_i           dvdd dvss  sg13g2_inv_8
 
-* The short closes once both am drivers have switched low and opens one
-* buffer after the window closes, still ahead of the loaded am driver. A
+* The short closes once both am drivers have switched low and opens two
+* buffers after the window closes, still ahead of the loaded am driver. A
 * summing switch or the short conducts only above vcmi plus a threshold, which
 * is more than half the supply at every corner, so the half-supply crossings
 * need only keep their order.
 xshlo   busy     ama_n amb_n     dvdd dvss  sg13g2_nand2_2
-xshod   open_d   open            dvdd dvss  sg13g2_buf_1
+xshod1  open_i   open            dvdd dvss  sg13g2_buf_1
+xshod2  open_d   open_i          dvdd dvss  sg13g2_buf_1
 xshort  short    busy open_d     dvdd dvss  sg13g2_nor2_2
 
 * ---------------------------------------------------------------
@@ -94,7 +95,7 @@ xshort  short    busy open_d     dvdd dvss  sg13g2_nor2_2
 * is never tied to avss through the bootstrap.
 xsmpad  bpa_d    bpa             dvdd dvss  sg13g2_dlygate4sd2_1
 xsmpan  smpa_n   bpa bpa_d       dvdd dvss  sg13g2_nand2_2
-xsmpa   smpa     smpa_n          dvdd dvss  sg13g2_inv_8
+xsmpa   smpa     smpa_n          dvdd dvss  sg13g2_inv_16
 xsmpai  smpa_i   smpa_n          dvdd dvss  sg13g2_inv_2
 xsmpab  smpa_b   smpa_i          dvdd dvss  sg13g2_inv_8
 xbia    bia      bpa bpa_d       dvdd dvss  sg13g2_nor2_2
@@ -102,7 +103,7 @@ xoffa   off_a    bpa bpa_d       dvdd dvss  sg13g2_nor2_1
 
 xsmpbd  bpb_d    bpb             dvdd dvss  sg13g2_dlygate4sd2_1
 xsmpbn  smpb_n   bpb bpb_d       dvdd dvss  sg13g2_nand2_2
-xsmpb   smpb     smpb_n          dvdd dvss  sg13g2_inv_8
+xsmpb   smpb     smpb_n          dvdd dvss  sg13g2_inv_16
 xsmpbi  smpb_i   smpb_n          dvdd dvss  sg13g2_inv_2
 xsmpbb  smpb_b   smpb_i          dvdd dvss  sg13g2_inv_8
 xbib    bib      bpb bpb_d       dvdd dvss  sg13g2_nor2_2
@@ -115,27 +116,30 @@ xoffb   off_b    bpb bpb_d       dvdd dvss  sg13g2_nor2_1
 * A flip switch may close only once its own input switches are off (off high),
 * and then as early as possible, so that it is on when am closes the summing
 * switch. Until the divider toggles, the path that has just stopped sampling
-* is held in a latch that closes with Ss. The bottom plate is released two
-* stages before the enable and grounded one dlygate4sd3 after it drops, once
-* the bootstrap latch has pulled the gate down to the bottom plate.
+* is held in a latch that closes with Ss. After reset both paths stop at the
+* first edge, and then the divider alone decides. The bottom plate is released
+* two stages before the enable and grounded one dlygate4sd3 after it drops,
+* once the bootstrap latch has pulled the gate down to the bottom plate.
 xlasta  last_a   bpa ss          dvdd dvss  sg13g2_dlhq_1
-xfenan  fen_a_n  last_a pa off_a dvdd dvss  sg13g2_o21ai_1
+xlastra lastr_a  last_b last_a   dvdd dvss  sg13g2_nor2b_1
+xfenan  fen_a_n  lastr_a pa off_a dvdd dvss  sg13g2_o21ai_1
 xfena   fen_a    fen_a_n         dvdd dvss  sg13g2_inv_1
 xfenas  fen_a_s  fen_a           dvdd dvss  sg13g2_buf_1
 xfenal  fen_a_l  fen_a           dvdd dvss  sg13g2_dlygate4sd3_1
 xflan   fla_n    fen_a fen_a_s   dvdd dvss  sg13g2_nand2_2
-xfla    fla      fla_n           dvdd dvss  sg13g2_inv_8
+xfla    fla      fla_n           dvdd dvss  sg13g2_inv_16
 xflai   fla_i    fla_n           dvdd dvss  sg13g2_inv_2
 xflab   fla_b    fla_i           dvdd dvss  sg13g2_inv_8
 xbfa    bfa      fen_a fen_a_l   dvdd dvss  sg13g2_nor2_1
 
 xlastb  last_b   bpb ss          dvdd dvss  sg13g2_dlhq_1
-xfenbn  fen_b_n  last_b pb off_b dvdd dvss  sg13g2_o21ai_1
+xlastrb lastr_b  last_a last_b   dvdd dvss  sg13g2_nor2b_1
+xfenbn  fen_b_n  lastr_b pb off_b dvdd dvss  sg13g2_o21ai_1
 xfenb   fen_b    fen_b_n         dvdd dvss  sg13g2_inv_1
 xfenbs  fen_b_s  fen_b           dvdd dvss  sg13g2_buf_1
 xfenbl  fen_b_l  fen_b           dvdd dvss  sg13g2_dlygate4sd3_1
 xflbn   flb_n    fen_b fen_b_s   dvdd dvss  sg13g2_nand2_2
-xflb    flb      flb_n           dvdd dvss  sg13g2_inv_8
+xflb    flb      flb_n           dvdd dvss  sg13g2_inv_16
 xflbi   flb_i    flb_n           dvdd dvss  sg13g2_inv_2
 xflbb   flb_b    flb_i           dvdd dvss  sg13g2_inv_8
 xbfb    bfb      fen_b fen_b_l   dvdd dvss  sg13g2_nor2_1

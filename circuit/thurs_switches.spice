@@ -15,11 +15,11 @@
 
 * input bootstrap
 xcbootiap   ctiap  cbiap  cap_cmim w=28u l=28u  $ holds the supply across the gate
-xcbotiap    cbiap  avss   cap_cmim w=16u l=16u  $ holds the bottom plate above avss while the gate lifts
-xcliftiap   smpa   gap    cap_cmim w=8u l=8u  $ the enable edge lifts the gate from avdd
+xcbotiap    cbiap  avss   cap_cmim w=16u l=16u  $ slows the bottom plate at turn-on and turn-off
+xmpreiap    vinp   smpa   cbiap  avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ holds the bottom plate up while the gate draws on the boost
 xckickiap   smpa_b ckiap  cap_cmim w=7u l=7u  $ the disable edge flips the latch
 xmchgiap    ctiap  gap    avdd   ctiap sg13_lv_pmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ well on the boosted plate
-xmbotiap    cbiap  bia    avss   avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xmbotiap    cbiap  bia    avss   avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmtopiap    ctiap  ckiap  gap    ctiap sg13_lv_pmos w=6u     l=0.13u ng=2 ad=1.8p as=1.8p pd=12.6u ps=12.6u
 xmdisiap    gap    ckiap  cbiap  avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ pulls the gate to the bottom plate, not to avss
 xmktiap     ckiap  gap    ctiap  ctiap sg13_lv_pmos w=1.5u   l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u
@@ -34,8 +34,8 @@ xmsumap     sap    ama    sump   avss  sg13_lv_nmos w=30u    l=0.13u ng=8 ad=9p 
 * CF flip switch and its bootstrap
 xmflap      voutp  fap    cfap   avss  sg13_lv_nmos w=20u    l=0.13u ng=5 ad=6p as=6p pd=40.6u ps=40.6u
 xcbootfap   ctfap  cbfap  cap_cmim w=16u l=16u
-xcbotfap    cbfap  avss   cap_cmim w=6u l=6u
-xcliftfap   fla    fap    cap_cmim w=5u l=5u
+xcbotfap    cbfap  avss   cap_cmim w=9u l=9u
+xmprefap    voutp  fla    cbfap  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xckickfap   fla_b  ckfap  cap_cmim w=7u l=7u
 xmchgfap    ctfap  fap    avdd   ctfap sg13_lv_pmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmbotfap    cbfap  bfa    avss   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -62,10 +62,10 @@ xmdnap2     tap2   da_p2  vrefn  avss  sg13_lv_nmos w=16u    l=0.13u ng=4 ad=4.8
 * input bootstrap
 xcbootian   ctian  cbian  cap_cmim w=28u l=28u
 xcbotian    cbian  avss   cap_cmim w=16u l=16u
-xcliftian   smpa   gan    cap_cmim w=8u l=8u
+xmpreian    vinn   smpa   cbian  avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xckickian   smpa_b ckian  cap_cmim w=7u l=7u
 xmchgian    ctian  gan    avdd   ctian sg13_lv_pmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xmbotian    cbian  bia    avss   avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xmbotian    cbian  bia    avss   avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmtopian    ctian  ckian  gan    ctian sg13_lv_pmos w=6u     l=0.13u ng=2 ad=1.8p as=1.8p pd=12.6u ps=12.6u
 xmdisian    gan    ckian  cbian  avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmktian     ckian  gan    ctian  ctian sg13_lv_pmos w=1.5u   l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u
@@ -80,8 +80,8 @@ xmsuman     san    ama    sumn   avss  sg13_lv_nmos w=30u    l=0.13u ng=8 ad=9p 
 * CF flip switch and its bootstrap
 xmflan      voutn  fan    cfan   avss  sg13_lv_nmos w=20u    l=0.13u ng=5 ad=6p as=6p pd=40.6u ps=40.6u
 xcbootfan   ctfan  cbfan  cap_cmim w=16u l=16u
-xcbotfan    cbfan  avss   cap_cmim w=6u l=6u
-xcliftfan   fla    fan    cap_cmim w=5u l=5u
+xcbotfan    cbfan  avss   cap_cmim w=9u l=9u
+xmprefan    voutn  fla    cbfan  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xckickfan   fla_b  ckfan  cap_cmim w=7u l=7u
 xmchgfan    ctfan  fan    avdd   ctfan sg13_lv_pmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmbotfan    cbfan  bfa    avss   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -106,10 +106,10 @@ xmdnan2     tan2   da_n2  vrefn  avss  sg13_lv_nmos w=16u    l=0.13u ng=4 ad=4.8
 * input bootstrap
 xcbootibp   ctibp  cbibp  cap_cmim w=28u l=28u
 xcbotibp    cbibp  avss   cap_cmim w=16u l=16u
-xcliftibp   smpb   gbp    cap_cmim w=8u l=8u
+xmpreibp    vinp   smpb   cbibp  avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xckickibp   smpb_b ckibp  cap_cmim w=7u l=7u
 xmchgibp    ctibp  gbp    avdd   ctibp sg13_lv_pmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xmbotibp    cbibp  bib    avss   avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xmbotibp    cbibp  bib    avss   avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmtopibp    ctibp  ckibp  gbp    ctibp sg13_lv_pmos w=6u     l=0.13u ng=2 ad=1.8p as=1.8p pd=12.6u ps=12.6u
 xmdisibp    gbp    ckibp  cbibp  avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmktibp     ckibp  gbp    ctibp  ctibp sg13_lv_pmos w=1.5u   l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u
@@ -124,8 +124,8 @@ xmsumbp     sbp    amb    sump   avss  sg13_lv_nmos w=30u    l=0.13u ng=8 ad=9p 
 * CF flip switch and its bootstrap
 xmflbp      voutp  fbp    cfbp   avss  sg13_lv_nmos w=20u    l=0.13u ng=5 ad=6p as=6p pd=40.6u ps=40.6u
 xcbootfbp   ctfbp  cbfbp  cap_cmim w=16u l=16u
-xcbotfbp    cbfbp  avss   cap_cmim w=6u l=6u
-xcliftfbp   flb    fbp    cap_cmim w=5u l=5u
+xcbotfbp    cbfbp  avss   cap_cmim w=9u l=9u
+xmprefbp    voutp  flb    cbfbp  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xckickfbp   flb_b  ckfbp  cap_cmim w=7u l=7u
 xmchgfbp    ctfbp  fbp    avdd   ctfbp sg13_lv_pmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmbotfbp    cbfbp  bfb    avss   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -150,10 +150,10 @@ xmdnbp2     tbp2   db_p2  vrefn  avss  sg13_lv_nmos w=16u    l=0.13u ng=4 ad=4.8
 * input bootstrap
 xcbootibn   ctibn  cbibn  cap_cmim w=28u l=28u
 xcbotibn    cbibn  avss   cap_cmim w=16u l=16u
-xcliftibn   smpb   gbn    cap_cmim w=8u l=8u
+xmpreibn    vinn   smpb   cbibn  avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xckickibn   smpb_b ckibn  cap_cmim w=7u l=7u
 xmchgibn    ctibn  gbn    avdd   ctibn sg13_lv_pmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xmbotibn    cbibn  bib    avss   avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xmbotibn    cbibn  bib    avss   avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmtopibn    ctibn  ckibn  gbn    ctibn sg13_lv_pmos w=6u     l=0.13u ng=2 ad=1.8p as=1.8p pd=12.6u ps=12.6u
 xmdisibn    gbn    ckibn  cbibn  avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmktibn     ckibn  gbn    ctibn  ctibn sg13_lv_pmos w=1.5u   l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u
@@ -168,8 +168,8 @@ xmsumbn     sbn    amb    sumn   avss  sg13_lv_nmos w=30u    l=0.13u ng=8 ad=9p 
 * CF flip switch and its bootstrap
 xmflbn      voutn  fbn    cfbn   avss  sg13_lv_nmos w=20u    l=0.13u ng=5 ad=6p as=6p pd=40.6u ps=40.6u
 xcbootfbn   ctfbn  cbfbn  cap_cmim w=16u l=16u
-xcbotfbn    cbfbn  avss   cap_cmim w=6u l=6u
-xcliftfbn   flb    fbn    cap_cmim w=5u l=5u
+xcbotfbn    cbfbn  avss   cap_cmim w=9u l=9u
+xmprefbn    voutn  flb    cbfbn  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xckickfbn   flb_b  ckfbn  cap_cmim w=7u l=7u
 xmchgfbn    ctfbn  fbn    avdd   ctfbn sg13_lv_pmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmbotfbn    cbfbn  bfb    avss   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
