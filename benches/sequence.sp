@@ -24,39 +24,55 @@ vdiff vdiff 0 pwl(
 + 291.5n 0.13    315.5n 0.13    316.5n 0.37    340.5n 0.37
 + 341.5n -0.13 )
 
-.tran 20p 390n uic
+.option method=gear reltol=1e-4
+.tran 20p 390n 0 0.1n uic
 .save v(vinp) v(vinn) v(vdiff) v(voutp) v(voutn) v(dh) v(dl) v(xdut.ama) v(xdut.amb)
++ v(xdut.lat) v(xdut.dck) v(xdut.xswitch.fap) v(xdut.xswitch.fbp)
 
 .control
 set num_threads=1
 run
 let vin = v(vinp) - v(vinn)
 let kick = abs(vin - v(vdiff))
+let cm_kick = abs((v(vinp) + v(vinn)) / 2 - 0.6)
 let vres = v(voutp) - v(voutn)
+let flip_a = v(xdut.xswitch.fap) - v(voutp)
+let flip_b = v(xdut.xswitch.fbp) - v(voutp)
 let expected = vector(12)
 compose expected values (-1) 1 1 (-1) (-1) 0 1 0 (-1) 1 1 (-1)
 
 * ---------------------------------------------------------------
-* Per sample: decision, input kick, feedback gap
+* Per sample: decision, input disturbance while the comparators
+* evaluate, and the interval without feedback
 * ---------------------------------------------------------------
+* The evaluation window runs from just before the latch clock rises to the
+* decision strobe. The loop is open from the release of the old path until
+* the new path's summing switch is closed and its flip switch conducts
+* (0.5 V of gate drive).
 let errors = 0
 let kick_worst = 0
+let cm_worst = 0
 let gap_worst = 0
+let open_worst = 0
 let swing_worst = 0
 let broken = 0
 let n = 0
 while n < 12
   let edge = 37.5e-9 + 25e-9 * (n + 2)
   let middle = edge + 12.5e-9
-  let window = edge + 1.5e-9
+  let window = edge + 2e-9
 
   * A failed meas keeps the old value, so every measure starts from -1 and a
   * value still negative afterwards marks the run as broken.
   let dhv = -1
   let dlv = -1
+  let tlat = -1
+  let tdck = -1
   let kickmax = -1
+  let cmmax = -1
   let gapstart = -1
   let gapend = -1
+  let flipon = -1
   let swingmax = -1
   let swingmin = 1
   meas tran dhv find v(dh) at=$&middle
@@ -68,27 +84,50 @@ while n < 12
   if decision ne expected[n]
     let errors = errors + 1
   end
-  meas tran kickmax max kick from=$&edge to=$&window
+  meas tran tlat when v(xdut.lat)=0.6 rise=1 from=$&edge
+  meas tran tdck when v(xdut.dck)=0.6 rise=1 from=$&edge
+  if tlat lt edge or tdck lt tlat
+    let broken = broken + 1
+    let tlat = edge
+    let tdck = window
+  end
+  let evalstart = tlat - 0.1e-9
+  meas tran kickmax max kick from=$&evalstart to=$&tdck
+  meas tran cmmax max cm_kick from=$&evalstart to=$&tdck
   if kickmax gt kick_worst
     let kick_worst = kickmax
+  end
+  if cmmax gt cm_worst
+    let cm_worst = cmmax
   end
   if n % 2 eq 0
     meas tran gapstart when v(xdut.amb)=0.6 fall=last to=$&window
     meas tran gapend when v(xdut.ama)=0.6 rise=last to=$&window
+    meas tran flipon when flip_a=0.5 rise=last to=$&window
   else
     meas tran gapstart when v(xdut.ama)=0.6 fall=last to=$&window
     meas tran gapend when v(xdut.amb)=0.6 rise=last to=$&window
+    meas tran flipon when flip_b=0.5 rise=last to=$&window
   end
-  if kickmax lt 0 or gapstart lt edge or gapend lt gapstart
+  if kickmax lt 0 or cmmax lt 0 or gapstart lt edge or gapend lt gapstart or flipon lt edge
     let broken = broken + 1
     let gapend = gapstart
+    let flipon = gapstart
   end
   let gap = gapend - gapstart
   if gap gt gap_worst
     let gap_worst = gap
   end
-  meas tran swingmax max vres from=$&gapstart to=$&gapend
-  meas tran swingmin min vres from=$&gapstart to=$&gapend
+  let closed = gapend
+  if flipon gt closed
+    let closed = flipon
+  end
+  let open = closed - gapstart
+  if open gt open_worst
+    let open_worst = open
+  end
+  meas tran swingmax max vres from=$&gapstart to=$&closed
+  meas tran swingmin min vres from=$&gapstart to=$&closed
   if swingmax lt swingmin
     let broken = broken + 1
   end
@@ -99,11 +138,15 @@ while n < 12
 end
 
 let input_kick_mv = kick_worst * 1e3
-let open_loop_ns = gap_worst * 1e9
+let input_cm_kick_mv = cm_worst * 1e3
+let gap_ns = gap_worst * 1e9
+let open_loop_ns = open_worst * 1e9
 let open_loop_excursion_mv = swing_worst * 1e3
 if broken eq 0
   echo "decision_errors = $&errors"
   echo "input_kick_mv = $&input_kick_mv"
+  echo "input_cm_kick_mv = $&input_cm_kick_mv"
+  echo "gap_ns = $&gap_ns"
   echo "open_loop_ns = $&open_loop_ns"
   echo "open_loop_excursion_mv = $&open_loop_excursion_mv"
 else

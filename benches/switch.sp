@@ -52,30 +52,42 @@ xlcn ln 0 cap_cmim w=18u l=18u
 * phases
 * ---------------------------------------------------------------
 
+* A samples and B amplifies with decision +1. The bootstraps need their own
+* order: bottom plate released before the enable rises, enable dropped before
+* the bottom plate is grounded again.
+vbia    bia_s    0 pwl(0 {vdd} 2.8n {vdd} 2.85n 0 24.7n 0 24.75n {vdd} 27.8n {vdd} 27.85n 0)
 vsmpa   smpa_s   0 pwl(0 0 3n 0 3.05n {vdd} 24.5n {vdd} 24.55n 0 28n 0 28.05n {vdd})
 vsmpab  smpab_s  0 pwl(0 {vdd} 3n {vdd} 3.05n 0 24.5n 0 24.55n {vdd} 28n {vdd} 28.05n 0)
+vbfb    bfb_s    0 pwl(0 {vdd} 2.8n {vdd} 2.85n 0 24.7n 0 24.75n {vdd})
 vamb    amb_s    0 pwl(0 0 3n 0 3.05n {vdd} 24.5n {vdd} 24.55n 0)
-vambb   ambb_s   0 pwl(0 {vdd} 3n {vdd} 3.05n 0 24.5n 0 24.55n {vdd})
+vflb    flb_s    0 pwl(0 0 3n 0 3.05n {vdd} 24.5n {vdd} 24.55n 0)
+vflbb   flbb_s   0 pwl(0 {vdd} 3n {vdd} 3.05n 0 24.5n 0 24.55n {vdd})
 vdacon  dacon_s  0 pwl(0 0 3.2n 0 3.25n {vdd} 24.4n {vdd} 24.45n 0)
 vdaconb daconb_s 0 pwl(0 {vdd} 3.2n {vdd} 3.25n 0 24.4n 0 24.45n {vdd})
+rbia    bia_s    bia    50
 rsmpa   smpa_s   smpa   50
 rsmpab  smpab_s  smpa_b 50
+rbfb    bfb_s    bfb    50
 ramb    amb_s    amb    50
-rambb   ambb_s   amb_b  50
+rflb    flb_s    flb    50
+rflbb   flbb_s   flb_b  50
 rub1    daconb_s ub_p1  50
 rub2    daconb_s ub_p2  50
 rdb1    dacon_s  db_n1  50
 rdb2    dacon_s  db_n2  50
 
-* A samples and B amplifies with decision +1
 * static phases: Ss and A's bottom plate closed, A not amplifying, B not sampling
 rss     hi ss     50
 rbpa    hi bpa    50
 rbpb    lo bpb    50
 rsmpb   lo smpb   50
 rsmpbb  hi smpb_b 50
+rbib    hi bib    50
 rama    lo ama    50
-ramab   hi ama_b  50
+rfla    lo fla    50
+rflab   hi fla_b  50
+rbfa    hi bfa    50
+rshort  lo short  50
 rua1    hi ua_p1  50
 rua2    hi ua_p2  50
 rua3    hi ua_n1  50
@@ -90,20 +102,20 @@ rdb3    lo db_p1  50
 rdb4    lo db_p2  50
 
 * ---------------------------------------------------------------
-* MDAC and trim arrays at code 64
+* core and switches, trim code 64
 * ---------------------------------------------------------------
 
-xdut vinp vinn sump sumn voutp voutn vrefp vrefn vcmi
-+ shp shn sap san sbp sbn cfap cfan cfbp cfbn
-+ ss bpa bpb smpa smpa_b smpb smpb_b ama ama_b amb amb_b
-+ ua_p1 ua_p2 ua_n1 ua_n2 da_p1 da_p2 da_n1 da_n2
-+ ub_p1 ub_p2 ub_n1 ub_n2 db_p1 db_p2 db_n1 db_n2 avdd 0
-+ thurs_mdac
-
-xtap cfap sap shp bpa lo lo lo lo lo lo hi vcmi avdd 0 thurs_trim
-xtan cfan san shn bpa lo lo lo lo lo lo hi vcmi avdd 0 thurs_trim
-xtbp cfbp sbp shp bpb lo lo lo lo lo lo hi vcmi avdd 0 thurs_trim
-xtbn cfbn sbn shn bpb lo lo lo lo lo lo hi vcmi avdd 0 thurs_trim
+xcore   vinp vinn vcmi vcm
++       tap1 tap2 sap cfap gap tan1 tan2 san cfan gan
++       tbp1 tbp2 sbp cfbp gbp tbn1 tbn2 sbn cfbn gbn
++       ss bpa bpb lo lo lo lo lo lo hi lo lo lo lo lo lo hi avdd 0 thurs_core
+xswitch vinp vinn voutp voutn sump sumn vrefp vrefn
++       tap1 tap2 sap cfap gap tan1 tan2 san cfan gan
++       tbp1 tbp2 sbp cfbp gbp tbn1 tbn2 sbn cfbn gbn
++       smpa smpa_b bia smpb smpb_b bib ama amb fla fla_b bfa flb flb_b bfb short
++       ua_p1 ua_p2 ua_n1 ua_n2 da_p1 da_p2 da_n1 da_n2
++       ub_p1 ub_p2 ub_n1 ub_n2 db_p1 db_p2 db_n1 db_n2 avdd 0 thurs_switches
+vcm     vcm      0 0.6
 
 * ---------------------------------------------------------------
 * test currents
@@ -111,13 +123,13 @@ xtbn cfbn sbn shn bpb lo lo lo lo lo lo hi vcmi avdd 0 thurs_trim
 
 * 100 uA in the second half of every 4 ns level, out through the switch under test
 .param itest = 100u
-iin   0 xdut.tap1 pulse(0 {itest} 6n 50p 50p 1.95n 4n 5)
+iin   0 tap1 pulse(0 {itest} 6n 50p 50p 1.95n 4n 5)
 iincf 0 cfap      pulse(0 {itest} 6n 50p 50p 1.95n 4n 5)
 ibp   0 sap       pulse(0 {itest} 6n 50p 50p 1.95n 4n 5)
 ifl   0 cfbp      pulse(0 {itest} 6n 50p 50p 1.95n 4n 5)
 isum  0 sbp       pulse(0 {itest} 6n 50p 50p 1.95n 4n 5)
-idacp 0 xdut.tbp1 pulse(0 {itest} 6n 50p 50p 1.95n 4n 5)
-idacn 0 xdut.tbn1 pulse(0 {itest} 6n 50p 50p 1.95n 4n 5)
+idacp 0 tbp1 pulse(0 {itest} 6n 50p 50p 1.95n 4n 5)
+idacn 0 tbn1 pulse(0 {itest} 6n 50p 50p 1.95n 4n 5)
 
 * ---------------------------------------------------------------
 * measurement
@@ -125,21 +137,20 @@ idacn 0 xdut.tbn1 pulse(0 {itest} 6n 50p 50p 1.95n 4n 5)
 
 .control
 set num_threads=1
-save v(vinp) v(xdut.tap1) v(cfap) v(sap) v(shp) v(vcmi) v(cfbp) v(voutp) v(sbp) v(sump)
-+ v(xdut.tbp1) v(vrefp) v(xdut.tbn1) v(vrefn) v(xdut.gap) v(xdut.fbp)
+save v(vinp) v(tap1) v(cfap) v(sap) v(xcore.shp) v(vcmi) v(cfbp) v(voutp) v(sbp) v(sump)
++ v(tbp1) v(vrefp) v(tbn1) v(vrefn) v(gap) v(xswitch.fbp)
 tran 5p 42n
-wrdata switch_wave.txt v(vinp) v(xdut.tap1) v(xdut.gap) v(cfbp) v(voutp) v(xdut.fbp) v(sap)
 
-let din   = v(xdut.tap1) - v(vinp)
+let din   = v(tap1) - v(vinp)
 let dincf = v(cfap) - v(vinp)
-let dbp   = v(sap) - v(shp)
-let dss   = v(shp) - v(vcmi)
+let dbp   = v(sap) - v(xcore.shp)
+let dss   = v(xcore.shp) - v(vcmi)
 let dfl   = v(cfbp) - v(voutp)
 let dsum  = v(sbp) - v(sump)
-let ddacp = v(xdut.tbp1) - v(vrefp)
-let ddacn = v(xdut.tbn1) - v(vrefn)
-let vgs_in = v(xdut.gap) - v(vinp)
-let vgs_fl = v(xdut.fbp) - v(voutp)
+let ddacp = v(tbp1) - v(vrefp)
+let ddacn = v(tbn1) - v(vrefn)
+let vgs_in = v(gap) - v(vinp)
+let vgs_fl = v(xswitch.fbp) - v(voutp)
 
 * samples at fixed times on a uniform grid, one level per 4 ns
 linearize din dincf dbp dss dfl dsum ddacp ddacn vgs_in vgs_fl

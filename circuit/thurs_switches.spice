@@ -17,11 +17,11 @@
 xcbootiap   ctiap  cbiap  cap_cmim w=28u l=28u  $ holds the supply across the gate
 xcbotiap    cbiap  avss   cap_cmim w=16u l=16u  $ slows the bottom plate at turn-on and turn-off
 xmpreiap    vinp   smpa   cbiap  avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ holds the bottom plate up while the gate draws on the boost
-xckickiap   smpa_b ckiap  cap_cmim w=7u l=7u  $ the disable edge flips the latch
+xckickiap   smpa_b ckiap  cap_cmim w=10u l=10u  $ the disable edge flips the latch
 xmchgiap    ctiap  gap    avdd   ctiap sg13_lv_pmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ well on the boosted plate
 xmbotiap    cbiap  bia    avss   avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmtopiap    ctiap  ckiap  gap    ctiap sg13_lv_pmos w=6u     l=0.13u ng=2 ad=1.8p as=1.8p pd=12.6u ps=12.6u
-xmdisiap    gap    ckiap  cbiap  avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ pulls the gate to the bottom plate, not to avss
+xmdisiap    gap    ckiap  cbiap  avss  sg13_lv_nmos w=12u    l=0.13u ng=3 ad=3.6p as=3.6p pd=24.6u ps=24.6u  $ pulls the gate to the bottom plate, not to avss
 xmktiap     ckiap  gap    ctiap  ctiap sg13_lv_pmos w=1.5u   l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u
 xmkaiap     ckiap  gap    cbiap  avss  sg13_lv_nmos w=0.5u   l=0.3u ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ weak, so the kick overrides it
 xmkpiap     ckiap  avdd   kyiap  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ keeps the boosted ck off the enable device
@@ -63,11 +63,11 @@ xmdnap2     tap2   da_p2  vrefn  avss  sg13_lv_nmos w=16u    l=0.13u ng=4 ad=4.8
 xcbootian   ctian  cbian  cap_cmim w=28u l=28u
 xcbotian    cbian  avss   cap_cmim w=16u l=16u
 xmpreian    vinn   smpa   cbian  avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xckickian   smpa_b ckian  cap_cmim w=7u l=7u
+xckickian   smpa_b ckian  cap_cmim w=10u l=10u
 xmchgian    ctian  gan    avdd   ctian sg13_lv_pmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmbotian    cbian  bia    avss   avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmtopian    ctian  ckian  gan    ctian sg13_lv_pmos w=6u     l=0.13u ng=2 ad=1.8p as=1.8p pd=12.6u ps=12.6u
-xmdisian    gan    ckian  cbian  avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
+xmdisian    gan    ckian  cbian  avss  sg13_lv_nmos w=12u    l=0.13u ng=3 ad=3.6p as=3.6p pd=24.6u ps=24.6u
 xmktian     ckian  gan    ctian  ctian sg13_lv_pmos w=1.5u   l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u
 xmkaian     ckian  gan    cbian  avss  sg13_lv_nmos w=0.5u   l=0.3u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xmkpian     ckian  avdd   kyian  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -107,11 +107,11 @@ xmdnan2     tan2   da_n2  vrefn  avss  sg13_lv_nmos w=16u    l=0.13u ng=4 ad=4.8
 xcbootibp   ctibp  cbibp  cap_cmim w=28u l=28u
 xcbotibp    cbibp  avss   cap_cmim w=16u l=16u
 xmpreibp    vinp   smpb   cbibp  avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xckickibp   smpb_b ckibp  cap_cmim w=7u l=7u
+xckickibp   smpb_b ckibp  cap_cmim w=10u l=10u
 xmchgibp    ctibp  gbp    avdd   ctibp sg13_lv_pmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmbotibp    cbibp  bib    avss   avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmtopibp    ctibp  ckibp  gbp    ctibp sg13_lv_pmos w=6u     l=0.13u ng=2 ad=1.8p as=1.8p pd=12.6u ps=12.6u
-xmdisibp    gbp    ckibp  cbibp  avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
+xmdisibp    gbp    ckibp  cbibp  avss  sg13_lv_nmos w=12u    l=0.13u ng=3 ad=3.6p as=3.6p pd=24.6u ps=24.6u
 xmktibp     ckibp  gbp    ctibp  ctibp sg13_lv_pmos w=1.5u   l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u
 xmkaibp     ckibp  gbp    cbibp  avss  sg13_lv_nmos w=0.5u   l=0.3u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xmkpibp     ckibp  avdd   kyibp  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -151,11 +151,11 @@ xmdnbp2     tbp2   db_p2  vrefn  avss  sg13_lv_nmos w=16u    l=0.13u ng=4 ad=4.8
 xcbootibn   ctibn  cbibn  cap_cmim w=28u l=28u
 xcbotibn    cbibn  avss   cap_cmim w=16u l=16u
 xmpreibn    vinn   smpb   cbibn  avss  sg13_lv_nmos w=4u     l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xckickibn   smpb_b ckibn  cap_cmim w=7u l=7u
+xckickibn   smpb_b ckibn  cap_cmim w=10u l=10u
 xmchgibn    ctibn  gbn    avdd   ctibn sg13_lv_pmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmbotibn    cbibn  bib    avss   avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmtopibn    ctibn  ckibn  gbn    ctibn sg13_lv_pmos w=6u     l=0.13u ng=2 ad=1.8p as=1.8p pd=12.6u ps=12.6u
-xmdisibn    gbn    ckibn  cbibn  avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
+xmdisibn    gbn    ckibn  cbibn  avss  sg13_lv_nmos w=12u    l=0.13u ng=3 ad=3.6p as=3.6p pd=24.6u ps=24.6u
 xmktibn     ckibn  gbn    ctibn  ctibn sg13_lv_pmos w=1.5u   l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u
 xmkaibn     ckibn  gbn    cbibn  avss  sg13_lv_nmos w=0.5u   l=0.3u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xmkpibn     ckibn  avdd   kyibn  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
