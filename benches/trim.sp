@@ -1,6 +1,6 @@
 trim array: added CF against code, and closed-loop gain at codes 0, 64, 127
 * ---------------------------------------------------------------
-* trim.sp   CF trim arrays measured in the amplifying connection
+* trim.sp   CF trim arrays of the drawn core, in the amplifying connection
 * ---------------------------------------------------------------
 
 .param code = 64
@@ -19,7 +19,6 @@ trim array: added CF against code, and closed-loop gain at codes 0, 64, 127
 * ---------------------------------------------------------------
 
 vavdd  avdd  0 {vdd}
-vdvdd  dvdd  0 {vdd}
 vvcmi  vcmi  0 0.4
 vinp   vinp  0 0.6
 vinn   vinn  0 0.6
@@ -32,61 +31,51 @@ vrefna vrefna 0 dc 0.4 ac {acs}
 vrefpb vrefpb 0 dc 0.8 ac {acs}
 vrefnb vrefnb 0 dc 0.4 ac {acs}
 
-vt0 t0 0 {vdd*bit0}
-vt1 t1 0 {vdd*bit1}
-vt2 t2 0 {vdd*bit2}
-vt3 t3 0 {vdd*bit3}
-vt4 t4 0 {vdd*bit4}
-vt5 t5 0 {vdd*bit5}
-vt6 t6 0 {vdd*bit6}
+* Bits as 0 or 1 V scaled by vdd, so that the sweep alters sources and never resets
+vb0 b0 0 {bit0}
+et0 t0 0 b0 0 {vdd}
+vb1 b1 0 {bit1}
+et1 t1 0 b1 0 {vdd}
+vb2 b2 0 {bit2}
+et2 t2 0 b2 0 {vdd}
+vb3 b3 0 {bit3}
+et3 t3 0 b3 0 {vdd}
+vb4 b4 0 {bit4}
+et4 t4 0 b4 0 {vdd}
+vb5 b5 0 {bit5}
+et5 t5 0 b5 0 {vdd}
+vb6 b6 0 {bit6}
+et6 t6 0 b6 0 {vdd}
 
 * ---------------------------------------------------------------
-* path A amplifying, decision +1, B sampling
+* the drawn core twice: path A amplifying in xa, path B in xb
 * ---------------------------------------------------------------
 
 * The summing nodes are held by ammeters at vcmi, standing in for the OTA inputs.
 * The CF outer plates are driven directly, the flip switches tie them to the outputs.
-vsumpa a_sump 0 dc 0.4
-vsumna a_sumn 0 dc 0.4
+* The amplifying path's CS halves sit on the references; its input switches and
+* bottom-plate switch are open, so its bridge node floats. The other path samples:
+* its top plates on the inputs, its bottom plates and bridge node reset to vcmi
+* through the bottom-plate switch and Ss.
+vvcm   vcm   0 0.6
+vsumpa a_sap 0 dc 0.4
+vsumna a_san 0 dc 0.4
 vcfap  a_cfap 0 dc 0.6 ac {acf}
 vcfan  a_cfan 0 dc 0.6 ac {acf}
-voutpa a_voutp 0 0.6
-voutna a_voutn 0 0.6
-
-xa vinp vinn a_sump a_sumn a_voutp a_voutn vrefpa vrefna vcmi
-+ a_shp a_shn a_sap a_san a_sbp a_sbn a_cfap a_cfan a_cfbp a_cfbn
-+ hi lo hi lo hi hi lo hi lo lo hi
-+ lo lo hi hi lo lo hi hi
-+ hi hi hi hi lo lo lo lo avdd 0
-+ thurs_mdac
-
-xtaap a_cfap a_sap a_shp lo t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
-xtaan a_cfan a_san a_shn lo t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
-xtabp a_cfbp a_sbp a_shp hi t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
-xtabn a_cfbn a_sbn a_shn hi t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
-
-* ---------------------------------------------------------------
-* path B amplifying, decision +1, A sampling
-* ---------------------------------------------------------------
-
-vsumpb b_sump 0 dc 0.4
-vsumnb b_sumn 0 dc 0.4
+vsumpb b_sbp 0 dc 0.4
+vsumnb b_sbn 0 dc 0.4
 vcfbp  b_cfbp 0 dc 0.6 ac {acf}
 vcfbn  b_cfbn 0 dc 0.6 ac {acf}
-voutpb b_voutp 0 0.6
-voutnb b_voutn 0 0.6
 
-xb vinp vinn b_sump b_sumn b_voutp b_voutn vrefpb vrefnb vcmi
-+ b_shp b_shn b_sap b_san b_sbp b_sbn b_cfap b_cfan b_cfbp b_cfbn
-+ hi hi lo hi lo lo hi lo hi hi lo
-+ hi hi hi hi lo lo lo lo
-+ lo lo hi hi lo lo hi hi avdd 0
-+ thurs_mdac
+*  vinp vinn vcmi vcm tap1 tap2 sap cfap gap tan1 tan2 san cfan gan
+*  tbp1 tbp2 sbp cfbp gbp tbn1 tbn2 sbn cfbn gbn ss bpa bpb trima0..6 trimb0..6 avdd avss
+xa vinp vinn vcmi vcm vrefpa vrefpa a_sap a_cfap lo vrefna vrefna a_san a_cfan lo
++ vinp vinp a_sbp vinp hi vinn vinn a_sbn vinn hi hi lo hi
++ t0 t1 t2 t3 t4 t5 t6 t0 t1 t2 t3 t4 t5 t6 avdd 0 thurs_core
 
-xtbap b_cfap b_sap b_shp hi t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
-xtban b_cfan b_san b_shn hi t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
-xtbbp b_cfbp b_sbp b_shp lo t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
-xtbbn b_cfbn b_sbn b_shn lo t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
+xb vinp vinn vcmi vcm vinp vinp b_sap vinp hi vinn vinn b_san vinn hi
++ vrefpb vrefpb b_sbp b_cfbp lo vrefnb vrefnb b_sbn b_cfbn lo hi hi lo
++ t0 t1 t2 t3 t4 t5 t6 t0 t1 t2 t3 t4 t5 t6 avdd 0 thurs_core
 
 * ---------------------------------------------------------------
 * code sweep
@@ -94,7 +83,7 @@ xtbbn b_cfbn b_sbn b_shn lo t0 t1 t2 t3 t4 t5 t6 vcmi avdd 0 thurs_trim
 
 * The outputs are the imaginary parts of the summing-node currents at 1 MHz,
 * where the switch resistances and junction leakage are negligible.
-* A 1 Gohm shunt on every node gives the floating bootstrap and bridge nodes a
+* A 1 Gohm shunt on every node gives the floating bridge and plate nodes a
 * quick DC solution and moves the 1 MHz capacitances by under 1e-7.
 .option rshunt=1e9
 
@@ -103,9 +92,15 @@ set num_threads=1
 let w = 2*pi*1e6
 
 * CS of each path and side
-alterparam acf = 0
-alterparam acs = 1
-reset
+* alter changes sources in place: 128 codes of the extracted core take about a minute
+alter @vcfap[acmag] = 0
+alter @vcfan[acmag] = 0
+alter @vcfbp[acmag] = 0
+alter @vcfbn[acmag] = 0
+alter @vrefpa[acmag] = 1
+alter @vrefna[acmag] = 1
+alter @vrefpb[acmag] = 1
+alter @vrefnb[acmag] = 1
 ac lin 1 1e6 1e6
 setplot const
 let cs_ap = abs(imag(ac1.i(vsumpa)))/w
@@ -115,16 +110,28 @@ let cs_bn = abs(imag(ac1.i(vsumnb)))/w
 destroy all
 
 * CF with trim for every code
-alterparam acf = 1
-alterparam acs = 0
+alter @vcfap[acmag] = 1
+alter @vcfan[acmag] = 1
+alter @vcfbp[acmag] = 1
+alter @vcfbn[acmag] = 1
+alter @vrefpa[acmag] = 0
+alter @vrefna[acmag] = 0
+alter @vrefpb[acmag] = 0
+alter @vrefnb[acmag] = 0
 let cf_ap = vector(128)
 let cf_an = vector(128)
 let cf_bp = vector(128)
 let cf_bn = vector(128)
 let k = 0
 while k < 128
-  alterparam code = $&k
-  reset
+  let j = k
+  let n = 0
+  while n < 7
+    let bit = j - 2*floor(j/2)
+    alter vb$&n dc = $&bit
+    let j = floor(j/2)
+    let n = n + 1
+  end
   ac lin 1 1e6 1e6
   let y_ap = abs(imag(i(vsumpa)))/const.w
   let y_an = abs(imag(i(vsumna)))/const.w
