@@ -101,7 +101,9 @@ xwsumn  sumn     0  cparasitic c=15f
 .control
 set num_threads=1
 save v(clk) v(ss) v(bpa) v(bpb) v(smpa) v(smpb) v(bia) v(bib) v(ama) v(amb) v(short) v(lat)
-+ v(dck) v(dvdd) i(vdvdd) v(gap) v(gbp) v(vinp) v(voutp) v(xswitch.fap) v(xswitch.fbp)
++ v(dck) v(dvdd) i(vdvdd) v(gap) v(gbp) v(gan) v(gbn) v(vinp) v(vinn) v(voutp)
++ v(xswitch.fap) v(xswitch.fbp) v(bia) v(bib) v(xswitch.cbiap) v(xswitch.cbian)
++ v(xswitch.cbibp) v(xswitch.cbibn)
 + v(xsubdac.en_a) v(xsubdac.en_b)
 tran 5p 100n 0 50p uic
 
@@ -111,6 +113,12 @@ let low = 0.3 * sup
 let high = 0.7 * sup
 let vgs_a = v(gap) - v(vinp)
 let vgs_b = v(gbp) - v(vinp)
+let vgs_an = v(gan) - v(vinn)
+let vgs_bn = v(gbn) - v(vinn)
+let flip_ap = v(gap) - v(xswitch.cbiap)
+let flip_an = v(gan) - v(xswitch.cbian)
+let flip_bp = v(gbp) - v(xswitch.cbibp)
+let flip_bn = v(gbn) - v(xswitch.cbibn)
 let vgs_fa = v(xswitch.fap) - v(voutp)
 let vgs_fb = v(xswitch.fbp) - v(voutp)
 
@@ -119,7 +127,9 @@ let vgs_fb = v(xswitch.fbp) - v(voutp)
 * ---------------------------------------------------------------
 * Reset ends at 10 ns, so A stops sampling at 12.5 ns and 62.5 ns, B at
 * 37.5 ns and 87.5 ns. An input switch counts as off once its gate is within
-* 0.2 V of the input. Summing switches and the short are compared at half the
+* 0.2 V of the input on both sides. Its bootstrap has let go of the gate once
+* the gate is within 0.2 V of the bottom plate, which must happen before the
+* bottom-plate drive passes 0.3 of the supply. Summing switches and the short are compared at half the
 * supply, below the vcmi plus threshold at which they start to conduct.
 let gap_min = 1
 let gap_max = 0
@@ -127,6 +137,7 @@ let ss_fall = 0
 let bp_after_ss = 1
 let smp_after_bp = 1
 let input_off = 0
+let ground_after_flip = 1
 let latch_after_off = 1
 let close_after_off = 1
 let ss_to_latch = 0
@@ -147,6 +158,10 @@ while k < 3
   let tbp = -1
   let tsmp = -1
   let toff = -1
+  let toffn = -1
+  let tflipp = -1
+  let tflipn = -1
+  let tground = -1
   let tlat = -1
   let tdck = -1
   let trel = -1
@@ -166,6 +181,10 @@ while k < 3
     meas tran tbp when v(bpa)=$&half fall=1 from=$&edge
     meas tran tsmp when v(smpa)=$&half fall=1 from=$&edge
     meas tran toff when vgs_a=0.2 fall=1 from=$&edge
+    meas tran toffn when vgs_an=0.2 fall=1 from=$&edge
+    meas tran tflipp when flip_ap=0.2 fall=1 from=$&edge
+    meas tran tflipn when flip_an=0.2 fall=1 from=$&edge
+    meas tran tground when v(bia)=$&low rise=1 from=$&edge
     meas tran trel when v(amb)=$&half fall=1 from=$&edge
     meas tran tnew when v(ama)=$&half rise=1 from=$&edge
     meas tran tflip when vgs_fa=0.5 rise=1 from=$&edge
@@ -175,6 +194,10 @@ while k < 3
     meas tran tbp when v(bpb)=$&half fall=1 from=$&edge
     meas tran tsmp when v(smpb)=$&half fall=1 from=$&edge
     meas tran toff when vgs_b=0.2 fall=1 from=$&edge
+    meas tran toffn when vgs_bn=0.2 fall=1 from=$&edge
+    meas tran tflipp when flip_bp=0.2 fall=1 from=$&edge
+    meas tran tflipn when flip_bn=0.2 fall=1 from=$&edge
+    meas tran tground when v(bib)=$&low rise=1 from=$&edge
     meas tran trel when v(ama)=$&half fall=1 from=$&edge
     meas tran tnew when v(amb)=$&half rise=1 from=$&edge
     meas tran tflip when vgs_fb=0.5 rise=1 from=$&edge
@@ -184,7 +207,10 @@ while k < 3
   if tclk lt 0 or tss lt 0 or tbp lt 0 or tsmp lt 0 or toff lt 0 or tlat lt 0
     let broken = broken + 1
   end
-  if tdck lt 0 or trel lt 0 or tnew lt 0 or tshup lt 0
+  if tdck lt 0 or trel lt 0 or tnew lt 0 or tshup lt 0 or toffn lt 0 or tground lt 0
+    let broken = broken + 1
+  end
+  if tflipp lt 0 or tflipn lt 0
     let broken = broken + 1
   end
   if tshdn lt 0 or tflip lt 0 or treopen lt 0 or tdac lt 0
@@ -192,6 +218,16 @@ while k < 3
   end
 
   * worst of the edges
+  if toffn gt toff
+    let toff = toffn
+  end
+  if tflipn gt tflipp
+    let tflipp = tflipn
+  end
+  let value = tground - tflipp
+  if value lt ground_after_flip
+    let ground_after_flip = value
+  end
   let value = tnew - trel
   if value lt gap_min
     let gap_min = value
@@ -265,6 +301,7 @@ let ss_fall_ns = ss_fall * 1e9
 let bp_after_ss_ns = bp_after_ss * 1e9
 let smp_after_bp_ns = smp_after_bp * 1e9
 let input_off_ns = input_off * 1e9
+let ground_after_flip_ns = ground_after_flip * 1e9
 let latch_after_off_ns = latch_after_off * 1e9
 let close_after_off_ns = close_after_off * 1e9
 let ss_to_latch_ns = ss_to_latch * 1e9
@@ -282,6 +319,7 @@ if broken eq 0
   echo "bp_after_ss_ns = $&bp_after_ss_ns"
   echo "smp_after_bp_ns = $&smp_after_bp_ns"
   echo "input_off_ns = $&input_off_ns"
+  echo "ground_after_flip_ns = $&ground_after_flip_ns"
   echo "latch_after_off_ns = $&latch_after_off_ns"
   echo "close_after_off_ns = $&close_after_off_ns"
   echo "ss_to_latch_ns = $&ss_to_latch_ns"

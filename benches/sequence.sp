@@ -28,10 +28,14 @@ vdiff vdiff 0 pwl(
 .tran 20p 390n 0 0.1n uic
 .save v(vinp) v(vinn) v(vdiff) v(voutp) v(voutn) v(dh) v(dl) v(xdut.ama) v(xdut.amb)
 + v(xdut.lat) v(xdut.dck) v(xdut.xswitch.fap) v(xdut.xswitch.fbp)
++ v(xdut.gap) v(xdut.gbp) v(xdut.bia) v(xdut.bib) v(xdut.short)
 
 .control
 set num_threads=1
 run
+wrdata sequence_wave.txt v(vinp) v(vinn) v(voutp) v(voutn) v(xdut.lat) v(xdut.dck)
++ v(xdut.ama) v(xdut.amb) v(xdut.gap) v(xdut.gbp) v(xdut.bia) v(xdut.bib)
++ v(xdut.xswitch.fap) v(xdut.xswitch.fbp) v(xdut.short)
 let vin = v(vinp) - v(vinn)
 let kick = abs(vin - v(vdiff))
 let cm_kick = abs((v(vinp) + v(vinn)) / 2 - 0.6)
@@ -53,6 +57,7 @@ let errors = 0
 let kick_worst = 0
 let cm_worst = 0
 let gap_worst = 0
+let gap_least = 1
 let open_worst = 0
 let swing_worst = 0
 let broken = 0
@@ -118,6 +123,9 @@ while n < 12
   if gap gt gap_worst
     let gap_worst = gap
   end
+  if gap lt gap_least
+    let gap_least = gap
+  end
   let closed = gapend
   if flipon gt closed
     let closed = flipon
@@ -140,6 +148,7 @@ end
 let input_kick_mv = kick_worst * 1e3
 let input_cm_kick_mv = cm_worst * 1e3
 let gap_ns = gap_worst * 1e9
+let gap_min_ns = gap_least * 1e9
 let open_loop_ns = open_worst * 1e9
 let open_loop_excursion_mv = swing_worst * 1e3
 if broken eq 0
@@ -147,6 +156,7 @@ if broken eq 0
   echo "input_kick_mv = $&input_kick_mv"
   echo "input_cm_kick_mv = $&input_cm_kick_mv"
   echo "gap_ns = $&gap_ns"
+  echo "gap_min_ns = $&gap_min_ns"
   echo "open_loop_ns = $&open_loop_ns"
   echo "open_loop_excursion_mv = $&open_loop_excursion_mv"
 else

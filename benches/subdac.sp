@@ -10,21 +10,68 @@ rclk    clk_s    clk      20
 vrst    rst_s    0        pwl(0 0 3n 0 3.05n {vdd})
 rrst    rst_s    rst_n    100
 
-* phases from the real clock generator, loaded as in the stage
-xclock  clk rst_n pha ss bpa bpb smpa smpa_b smpb smpb_b ama ama_b amb amb_b
-+       lat dck dvdd 0 thurs_clockgen
-xcama   ama      0  cap_cmim  w=10u  l=10u
-xcamab  ama_b    0  cap_cmim  w=10u  l=10u
-xcamb   amb      0  cap_cmim  w=10u  l=10u
-xcambb  amb_b    0  cap_cmim  w=10u  l=10u
-xcbpa   bpa      0  cap_cmim  w=10u  l=10u
-xcbpb   bpb      0  cap_cmim  w=10u  l=10u
-xcsa    smpa     0  cap_cmim  w=10u  l=10u
-xcsab   smpa_b   0  cap_cmim  w=10u  l=10u
-xcsb    smpb     0  cap_cmim  w=10u  l=10u
-xcsbb   smpb_b   0  cap_cmim  w=10u  l=10u
-xcss    ss       0  cap_cmim  w=6u   l=6u
+* analog levels for the switches that the sub-DAC drives
+vavdd   avdd     0        {vdd}
+vrefp   refp_s   0        0.8
+vrefn   refn_s   0        0.4
+rrefp   refp_s   vrefp    5
+rrefn   refn_s   vrefn    5
+vcmi    vcmi_s   0        0.4
+rcmi    vcmi_s   vcmi     30
+vcm     vcm      0        0.6
+vlo     lo       0        0
+vinp    inp_s    0        0.7
+vinn    inn_s    0        0.5
+rinp    inp_s    vinp     50
+rinn    inn_s    vinn     50
+voutp   outp_s   0        0.7
+voutn   outn_s   0        0.5
+routp   outp_s   voutp    200
+routn   outn_s   voutn    200
+vsum    sum_s    0        0.4
+rsump   sum_s    sump     2k
+rsumn   sum_s    sumn     2k
+
+* phases from the real clock generator, with the switches and core it drives
+xclock  clk rst_n pha ss bpa bpb smpa smpa_b bia smpb smpb_b bib
++       ama ama_b amb amb_b fla fla_b bfa flb flb_b bfb short lat dck
++       dvdd 0 thurs_clockgen
+xcore   vinp vinn vcmi vcm
++       tap1 tap2 sap cfap gap tan1 tan2 san cfan gan
++       tbp1 tbp2 sbp cfbp gbp tbn1 tbn2 sbn cfbn gbn
++       ss bpa bpb lo lo lo lo lo lo dvdd lo lo lo lo lo lo dvdd avdd 0 thurs_core
+xswitch vinp vinn voutp voutn sump sumn vrefp vrefn
++       tap1 tap2 sap cfap gap tan1 tan2 san cfan gan
++       tbp1 tbp2 sbp cfbp gbp tbn1 tbn2 sbn cfbn gbn
++       smpa smpa_b bia smpb smpb_b bib ama amb fla fla_b bfa flb flb_b bfb short
++       ua_p1 ua_p2 ua_n1 ua_n2 da_p1 da_p2 da_n1 da_n2
++       ub_p1 ub_p2 ub_n1 ub_n2 db_p1 db_p2 db_n1 db_n2 avdd 0 thurs_switches
+xlama   ama      0  cap_cmim  w=5.8u l=5.8u
+xlamb   amb      0  cap_cmim  w=5.8u l=5.8u
+xlamab  ama_b    0  cap_cmim  w=8.2u l=8.2u
+xlambb  amb_b    0  cap_cmim  w=8.2u l=8.2u
 xclat   lat      0  cap_cmim  w=5u   l=5u
+
+* estimated wire loads, as in the stage top
+xwss    ss       0  cparasitic c=30f
+xwbpa   bpa      0  cparasitic c=30f
+xwbpb   bpb      0  cparasitic c=30f
+xwama   ama      0  cparasitic c=30f
+xwamb   amb      0  cparasitic c=30f
+xwsmpa  smpa     0  cparasitic c=30f
+xwsmpb  smpb     0  cparasitic c=30f
+xwlat   lat      0  cparasitic c=20f
+xwsmpab smpa_b   0  cparasitic c=30f
+xwsmpbb smpb_b   0  cparasitic c=30f
+xwbia   bia      0  cparasitic c=30f
+xwbib   bib      0  cparasitic c=30f
+xwfla   fla      0  cparasitic c=30f
+xwflab  fla_b    0  cparasitic c=30f
+xwflb   flb      0  cparasitic c=30f
+xwflbb  flb_b    0  cparasitic c=30f
+xwbfa   bfa      0  cparasitic c=30f
+xwbfb   bfb      0  cparasitic c=30f
+xwshort short    0  cparasitic c=30f
 
 * comparator outputs
 * Decisions by edge: A +1, B -1, A 0, B +1, A -1, B 0. Each settles 0.7 ns after
@@ -41,23 +88,7 @@ xdut    qh ql dck pha ama amb rst_n dh dl
 +       ua_p1 ua_p2 ua_n1 ua_n2 da_p1 da_p2 da_n1 da_n2
 +       ub_p1 ub_p2 ub_n1 ub_n2 db_p1 db_p2 db_n1 db_n2 dvdd 0 thurs_subdac
 
-* DAC switch gates, about 30 fF each
-xlua1   ua_p1    0  cap_cmim  w=4.5u l=4.5u
-xlua2   ua_p2    0  cap_cmim  w=4.5u l=4.5u
-xlua3   ua_n1    0  cap_cmim  w=4.5u l=4.5u
-xlua4   ua_n2    0  cap_cmim  w=4.5u l=4.5u
-xlda1   da_p1    0  cap_cmim  w=4.5u l=4.5u
-xlda2   da_p2    0  cap_cmim  w=4.5u l=4.5u
-xlda3   da_n1    0  cap_cmim  w=4.5u l=4.5u
-xlda4   da_n2    0  cap_cmim  w=4.5u l=4.5u
-xlub1   ub_p1    0  cap_cmim  w=4.5u l=4.5u
-xlub2   ub_p2    0  cap_cmim  w=4.5u l=4.5u
-xlub3   ub_n1    0  cap_cmim  w=4.5u l=4.5u
-xlub4   ub_n2    0  cap_cmim  w=4.5u l=4.5u
-xldb1   db_p1    0  cap_cmim  w=4.5u l=4.5u
-xldb2   db_p2    0  cap_cmim  w=4.5u l=4.5u
-xldb3   db_n1    0  cap_cmim  w=4.5u l=4.5u
-xldb4   db_n2    0  cap_cmim  w=4.5u l=4.5u
+* decision outputs
 xldh    dh       0  cap_cmim  w=2.5u l=2.5u
 xldl    dl       0  cap_cmim  w=2.5u l=2.5u
 
@@ -65,7 +96,7 @@ xldl    dl       0  cap_cmim  w=2.5u l=2.5u
 set num_threads=1
 save v(dck) v(dh) v(dl) v(dvdd) v(ua_p1) v(ua_p2) v(ua_n1) v(ua_n2) v(da_p1) v(da_p2) v(da_n1) v(da_n2)
 + v(ub_p1) v(ub_p2) v(ub_n1) v(ub_n2) v(db_p1) v(db_p2) v(db_n1) v(db_n2)
-tran 100p 145n
+tran 10p 145n 0 0.1n uic
 
 meas tran sup find v(dvdd) at=1n
 let half = sup / 2

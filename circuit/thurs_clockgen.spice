@@ -90,23 +90,26 @@ xshort  short    busy open_d     dvdd dvss  sg13g2_nor2_2
 * ---------------------------------------------------------------
 
 * Turn-on releases the bottom plate before the enable rises. Turn-off drops the
-* enable first, which flips the bootstrap latch and leaves the gate on the
-* bottom plate, and grounds the bottom plate one dlygate4sd2 later, so the input
-* is never tied to avss through the bootstrap.
+* enable first, which flips the bootstrap latch and pulls the gate down to the
+* bottom plate, and grounds the bottom plate a dlygate4sd2 and a dlygate4sd1
+* later. The latch takes up to 0.3 ns to pull the gate down, and a bottom plate
+* grounded before that ties the input to avss through the input-side device.
 xsmpad  bpa_d    bpa             dvdd dvss  sg13g2_dlygate4sd2_1
+xsmpag  bpa_g    bpa_d           dvdd dvss  sg13g2_dlygate4sd1_1
 xsmpan  smpa_n   bpa bpa_d       dvdd dvss  sg13g2_nand2_2
 xsmpa   smpa     smpa_n          dvdd dvss  sg13g2_inv_16
 xsmpai  smpa_i   smpa_n          dvdd dvss  sg13g2_inv_2
 xsmpab  smpa_b   smpa_i          dvdd dvss  sg13g2_inv_8
-xbia    bia      bpa bpa_d       dvdd dvss  sg13g2_nor2_2
+xbia    bia      bpa bpa_g       dvdd dvss  sg13g2_nor2_2
 xoffa   off_a    bpa bpa_d       dvdd dvss  sg13g2_nor2_1
 
 xsmpbd  bpb_d    bpb             dvdd dvss  sg13g2_dlygate4sd2_1
+xsmpbg  bpb_g    bpb_d           dvdd dvss  sg13g2_dlygate4sd1_1
 xsmpbn  smpb_n   bpb bpb_d       dvdd dvss  sg13g2_nand2_2
 xsmpb   smpb     smpb_n          dvdd dvss  sg13g2_inv_16
 xsmpbi  smpb_i   smpb_n          dvdd dvss  sg13g2_inv_2
 xsmpbb  smpb_b   smpb_i          dvdd dvss  sg13g2_inv_8
-xbib    bib      bpb bpb_d       dvdd dvss  sg13g2_nor2_2
+xbib    bib      bpb bpb_g       dvdd dvss  sg13g2_nor2_2
 xoffb   off_b    bpb bpb_d       dvdd dvss  sg13g2_nor2_1
 
 * ---------------------------------------------------------------
@@ -151,8 +154,7 @@ xbfb    bfb      fen_b fen_b_l   dvdd dvss  sg13g2_nor2_1
 * The comparators latch once both input bootstraps have grounded their bottom
 * plates, so no switch of the sampling network moves while they evaluate. lat
 * falls when the next path starts sampling, after dck.
-xoff    all_off  bia bib         dvdd dvss  sg13g2_and2_1
-xlat    lat      all_off         dvdd dvss  sg13g2_buf_4
+xlat    lat      bia bib         dvdd dvss  sg13g2_and2_2
 xlatd   lat_d    lat             dvdd dvss  sg13g2_dlygate4sd2_1
 xdck    dck      lat_d           dvdd dvss  sg13g2_dlygate4sd3_1
 

@@ -22,7 +22,7 @@ xmchgiap    ctiap  gap    avdd   ctiap sg13_lv_pmos w=2u     l=0.13u ad=0.6p as=
 xmbotiap    cbiap  bia    avss   avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmtopiap    ctiap  ckiap  gap    ctiap sg13_lv_pmos w=6u     l=0.13u ng=2 ad=1.8p as=1.8p pd=12.6u ps=12.6u
 xmdisiap    gap    ckiap  cbiap  avss  sg13_lv_nmos w=12u    l=0.13u ng=3 ad=3.6p as=3.6p pd=24.6u ps=24.6u  $ pulls the gate to the bottom plate, not to avss
-xmktiap     ckiap  gap    ctiap  ctiap sg13_lv_pmos w=1.5u   l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u
+xmktiap     ckiap  gap    ctiap  ctiap sg13_lv_pmos w=3u     l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u  $ ck must follow the top plate down as the bottom plate is grounded
 xmkaiap     ckiap  gap    cbiap  avss  sg13_lv_nmos w=0.5u   l=0.3u ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ weak, so the kick overrides it
 xmkpiap     ckiap  avdd   kyiap  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ keeps the boosted ck off the enable device
 xmkbiap     kyiap  smpa   cbiap  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -68,7 +68,7 @@ xmchgian    ctian  gan    avdd   ctian sg13_lv_pmos w=2u     l=0.13u ad=0.6p as=
 xmbotian    cbian  bia    avss   avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmtopian    ctian  ckian  gan    ctian sg13_lv_pmos w=6u     l=0.13u ng=2 ad=1.8p as=1.8p pd=12.6u ps=12.6u
 xmdisian    gan    ckian  cbian  avss  sg13_lv_nmos w=12u    l=0.13u ng=3 ad=3.6p as=3.6p pd=24.6u ps=24.6u
-xmktian     ckian  gan    ctian  ctian sg13_lv_pmos w=1.5u   l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u
+xmktian     ckian  gan    ctian  ctian sg13_lv_pmos w=3u     l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
 xmkaian     ckian  gan    cbian  avss  sg13_lv_nmos w=0.5u   l=0.3u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xmkpian     ckian  avdd   kyian  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmkbian     kyian  smpa   cbian  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -112,7 +112,7 @@ xmchgibp    ctibp  gbp    avdd   ctibp sg13_lv_pmos w=2u     l=0.13u ad=0.6p as=
 xmbotibp    cbibp  bib    avss   avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmtopibp    ctibp  ckibp  gbp    ctibp sg13_lv_pmos w=6u     l=0.13u ng=2 ad=1.8p as=1.8p pd=12.6u ps=12.6u
 xmdisibp    gbp    ckibp  cbibp  avss  sg13_lv_nmos w=12u    l=0.13u ng=3 ad=3.6p as=3.6p pd=24.6u ps=24.6u
-xmktibp     ckibp  gbp    ctibp  ctibp sg13_lv_pmos w=1.5u   l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u
+xmktibp     ckibp  gbp    ctibp  ctibp sg13_lv_pmos w=3u     l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
 xmkaibp     ckibp  gbp    cbibp  avss  sg13_lv_nmos w=0.5u   l=0.3u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xmkpibp     ckibp  avdd   kyibp  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmkbibp     kyibp  smpb   cbibp  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -156,7 +156,7 @@ xmchgibn    ctibn  gbn    avdd   ctibn sg13_lv_pmos w=2u     l=0.13u ad=0.6p as=
 xmbotibn    cbibn  bib    avss   avss  sg13_lv_nmos w=8u     l=0.13u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 xmtopibn    ctibn  ckibn  gbn    ctibn sg13_lv_pmos w=6u     l=0.13u ng=2 ad=1.8p as=1.8p pd=12.6u ps=12.6u
 xmdisibn    gbn    ckibn  cbibn  avss  sg13_lv_nmos w=12u    l=0.13u ng=3 ad=3.6p as=3.6p pd=24.6u ps=24.6u
-xmktibn     ckibn  gbn    ctibn  ctibn sg13_lv_pmos w=1.5u   l=0.13u ad=0.45p as=0.45p pd=3.6u ps=3.6u
+xmktibn     ckibn  gbn    ctibn  ctibn sg13_lv_pmos w=3u     l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
 xmkaibn     ckibn  gbn    cbibn  avss  sg13_lv_nmos w=0.5u   l=0.3u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xmkpibn     ckibn  avdd   kyibn  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmkbibn     kyibn  smpb   cbibn  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
