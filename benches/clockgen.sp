@@ -129,8 +129,10 @@ let vgs_fb = v(xswitch.fbp) - v(voutp)
 * 37.5 ns and 87.5 ns. An input switch counts as off once its gate is within
 * 0.2 V of the input on both sides. Its bootstrap has let go of the gate once
 * the gate is within 0.2 V of the bottom plate, which must happen before the
-* bottom-plate drive passes 0.3 of the supply. Summing switches and the short are compared at half the
-* supply, below the vcmi plus threshold at which they start to conduct.
+* bottom-plate drive passes 0.3 of the supply. A flip switch conducts above
+* 0.5 V of gate drive; the old path's must hold until its summing switch has
+* opened. Summing switches and the short are compared at half the supply,
+* below the vcmi plus threshold at which they start to conduct.
 let gap_min = 1
 let gap_max = 0
 let ss_fall = 0
@@ -143,7 +145,8 @@ let close_after_off = 1
 let ss_to_latch = 0
 let short_after_release = 1
 let short_before_close = 1
-let flip_lag = 0
+let flip_lag = -1
+let old_flip_after_release = 1
 let dck_after_lat = 1
 let reopen_after_dck = 1
 let dac_after_release = 1
@@ -169,6 +172,7 @@ while k < 3
   let tshup = -1
   let tshdn = -1
   let tflip = -1
+  let tflipold = -1
   let treopen = -1
   let tdac = -1
   meas tran tclk when v(clk)=$&half rise=1 from=$&edge
@@ -188,6 +192,7 @@ while k < 3
     meas tran trel when v(amb)=$&half fall=1 from=$&edge
     meas tran tnew when v(ama)=$&half rise=1 from=$&edge
     meas tran tflip when vgs_fa=0.5 rise=1 from=$&edge
+    meas tran tflipold when vgs_fb=0.5 fall=1 from=$&edge
     meas tran treopen when v(bpb)=$&half rise=1 from=$&edge
     meas tran tdac when v(xsubdac.en_b)=$&half fall=1 from=$&edge
   else
@@ -201,6 +206,7 @@ while k < 3
     meas tran trel when v(ama)=$&half fall=1 from=$&edge
     meas tran tnew when v(amb)=$&half rise=1 from=$&edge
     meas tran tflip when vgs_fb=0.5 rise=1 from=$&edge
+    meas tran tflipold when vgs_fa=0.5 fall=1 from=$&edge
     meas tran treopen when v(bpa)=$&half rise=1 from=$&edge
     meas tran tdac when v(xsubdac.en_a)=$&half fall=1 from=$&edge
   end
@@ -210,7 +216,7 @@ while k < 3
   if tdck lt 0 or trel lt 0 or tnew lt 0 or tshup lt 0 or toffn lt 0 or tground lt 0
     let broken = broken + 1
   end
-  if tflipp lt 0 or tflipn lt 0
+  if tflipp lt 0 or tflipn lt 0 or tflipold lt 0
     let broken = broken + 1
   end
   if tshdn lt 0 or tflip lt 0 or treopen lt 0 or tdac lt 0
@@ -275,6 +281,10 @@ while k < 3
   if value gt flip_lag
     let flip_lag = value
   end
+  let value = tflipold - trel
+  if value lt old_flip_after_release
+    let old_flip_after_release = value
+  end
   let value = tdck - tlat
   if value lt dck_after_lat
     let dck_after_lat = value
@@ -308,6 +318,7 @@ let ss_to_latch_ns = ss_to_latch * 1e9
 let short_after_release_ns = short_after_release * 1e9
 let short_before_close_ns = short_before_close * 1e9
 let flip_lag_ns = flip_lag * 1e9
+let old_flip_after_release_ns = old_flip_after_release * 1e9
 let dck_after_lat_ns = dck_after_lat * 1e9
 let reopen_after_dck_ns = reopen_after_dck * 1e9
 let dac_after_release_ns = dac_after_release * 1e9
@@ -326,6 +337,7 @@ if broken eq 0
   echo "short_after_release_ns = $&short_after_release_ns"
   echo "short_before_close_ns = $&short_before_close_ns"
   echo "flip_lag_ns = $&flip_lag_ns"
+  echo "old_flip_after_release_ns = $&old_flip_after_release_ns"
   echo "dck_after_lat_ns = $&dck_after_lat_ns"
   echo "reopen_after_dck_ns = $&reopen_after_dck_ns"
   echo "dac_after_release_ns = $&dac_after_release_ns"

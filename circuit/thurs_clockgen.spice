@@ -35,9 +35,12 @@ xbpb    bpb      bpb_n           dvdd dvss  sg13g2_inv_8
 
 * hold is high while a path samples. The divider toggles when it falls, and
 * its output moves well inside the swap window, so neither amplify phase can
-* glitch.
+* glitch. The window starts a dlygate4sd2 after hold falls, so the new path's
+* flip switch, which waits for its input switches, already conducts when its
+* summing switch closes, and the loop is never open for longer than the gap.
 xhold   hold     bpa_n bpb_n     dvdd dvss  sg13g2_nand2_1
-xholdn  hold_n   hold            dvdd dvss  sg13g2_inv_4
+xholdd  hold_d   hold            dvdd dvss  sg13g2_dlygate4sd2_1
+xholdn  hold_n   hold_d          dvdd dvss  sg13g2_inv_4
 xholdc  hold_c   hold_n          dvdd dvss  sg13g2_buf_1
 xdiv    ph ph_n hold_c ph_n rst_n  dvdd dvss  sg13g2_dfrbp_1
 xpan    pa_n     ph rst_n        dvdd dvss  sg13g2_nand2_1
