@@ -1,0 +1,19 @@
+# thurs_switches
+
+## Bootstrap design
+
+Every bootstrap is a latch that floats on its own boost capacitor. The top plate (ct) is charged to avdd and the bottom plate (cb) is grounded while the switch is off. At turn-on the bottom-plate drive (bi or bf) falls first, then the enable (smp or fl) joins the bottom plate to the input through xmpre and pulls the latch node ck down to the bottom plate, so the top-plate switch xmtop puts the boosted plate on the gate. At turn-off the falling enable kicks ck up through a MIM capacitor from its complement (smp_b or fl_b), xmdis pulls the gate down to the bottom plate, and only then is the bottom plate grounded. The gate never sees avss while the input is still connected to the bottom plate, so the input is never tied to ground through the bootstrap.
+
+## Bottom plate released before the boost
+
+In the first cut smpa_b was one inverter from bpa and smpa two, so the boost capacitor's bottom plate was released about 50 ps before the boost started. At ff_hot the bottom plate fell to -0.445 V, which forward-biases the n+ junctions, the top plate fell to 0.79 V, and the enable devices saw 1.69 V gate-source and 1.67 V drain-source. The CF flip bootstrap reached -0.31 V and 1.55 V. The clock generator now releases the bottom plate a dlygate4sd2 before the enable rises, and xmpre holds the bottom plate at the input while the gate draws on the boost. The lowest node of any bootstrap is now -0.014 V.
+
+## Input tied to ground at turn-off
+
+The same skew grounded the bottom plate while the gate was still boosted, so the input switch tied vinp to avss through the 50 ohm source. The input common mode fell by 55 mV to 66 mV from 0.3 ns to 0.6 ns after clk, while the comparators latched, and the sequence bench made 4 decision errors. With the latch, the gate is pulled to the bottom plate instead of avss. The latch needs about 0.15 ns at ff_hot and 0.3 ns at ss_cold from the kick until the gate is within 0.2 V of the bottom plate, which was longer than the dlygate4sd2 that delayed the grounding. The bottom-plate drive now waits a dlygate4sd1 more, and the clockgen bench prints the margin as ground_after_flip_ns.
+
+The input common mode still falls by about 23 mV at tt, 0.7 ns after clk. That dip is the channel charge of the 96 um of input switches in the core flowing into the 50 ohm source, and it has recovered to about 2 mV before the latch clock rises.
+
+## ck above the top plate at ff_hot
+
+With the kick capacitor at 10 um square, ck of the input bootstraps stayed above the top plate while the bottom plate was being grounded, because the 1.5 um xmkt could not discharge the kick capacitor as fast as the plates fell. xmdis saw 1.3224 V gate-source at ff_hot, against 1.323 V. xmkt is now 3 um wide, and the largest terminal voltage of an input bootstrap at ff_hot is 1.280 V.
