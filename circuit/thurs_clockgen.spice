@@ -78,15 +78,14 @@ xamb    amb      amb_n           dvdd dvss  sg13g2_inv_16
 xambi   amb_i    amb_n           dvdd dvss  sg13g2_inv_2
 xambb   amb_b    amb_i           dvdd dvss  sg13g2_inv_8
 
-* The short closes once both am drivers have switched low and opens two
-* buffers after the window closes, still ahead of the loaded am driver. A
-* summing switch or the short conducts only above vcmi plus a threshold, which
-* is more than half the supply at every corner, so the half-supply crossings
-* need only keep their order.
-xshlo   busy     ama_n amb_n     dvdd dvss  sg13g2_nand2_2
-xshod1  open_i   open            dvdd dvss  sg13g2_buf_1
-xshod2  open_d   open_i          dvdd dvss  sg13g2_buf_1
-xshort  short    busy open_d     dvdd dvss  sg13g2_nor2_2
+* The short follows the window through one inverter, one stage ahead of the
+* am drivers. It is closed while the old path's summing switch opens, so it
+* takes up that switch's channel charge, and it opens before the new path's
+* summing switch closes. A summing switch or the short conducts only above
+* vcmi plus a threshold, which is more than half the supply at every corner,
+* so the half-supply crossings need only keep their order. An inv_4 here
+* loaded the window enough to shorten the gap by 12 ps at ff_hot.
+xshort  short    open            dvdd dvss  sg13g2_inv_1
 
 * ---------------------------------------------------------------
 * Input bootstraps
