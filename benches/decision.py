@@ -31,8 +31,8 @@ SETTLED_V      = 1e-4
 SOURCE_CM_V    = 0.6
 
 # The stage's own decision bits are read, not the comparator latches. A
-# comparator that resolves after the capture leaves its previous output in the
-# flop, and that is the decision the residue gets. The bits are settled 6 ns
+# comparator that resolves after the capture hands the flop its previous
+# decision, and that is the one the residue gets. The bits are settled 6 ns
 # after the edge at every corner, and the input then has 19 ns to settle.
 DECIDED_NS     = 6.0
 
@@ -40,7 +40,9 @@ DECIDED_NS     = 6.0
 # The classes cover both comparators on both paths, each after a predecessor
 # of its own sign and of the other sign. The first class searches from the
 # static threshold, and each later one starts from the class it names, where
-# the shift has already been found.
+# the shift has already been found. Four classes cannot separate every cause:
+# a same-sign probe is always on path A and an opposite-sign one on path B, so
+# a difference between them may come from either.
 CLASSES = (
     ("high_same",     "high", +PREDECESSOR_V, "a", None),
     ("low_same",      "low",  -PREDECESSOR_V, "a", "high_same"),
