@@ -42,12 +42,14 @@ DECIDED_NS     = 6.0
 # static threshold, and each later one starts from the class it names, where
 # the shift has already been found. Four classes cannot separate every cause:
 # a same-sign probe is always on path A and an opposite-sign one on path B, so
-# a difference between them may come from either.
+# a difference between them may come from either. The two comparators have
+# moved by mirrored amounts within 1 mV in each class, so a low class starts
+# from the high class on its own path.
 CLASSES = (
     ("high_same",     "high", +PREDECESSOR_V, "a", None),
     ("low_same",      "low",  -PREDECESSOR_V, "a", "high_same"),
     ("high_opposite", "high", -PREDECESSOR_V, "b", "high_same"),
-    ("low_opposite",  "low",  +PREDECESSOR_V, "b", "low_same"),
+    ("low_opposite",  "low",  +PREDECESSOR_V, "b", "high_opposite"),
 )
 WINDOWS  = {"high": (0.0, 0.25), "low": (-0.25, 0.0)}
 OUTPUTS  = {"high": "xdut.qh", "low": "xdut.ql"}

@@ -89,3 +89,13 @@ def test_other_comparator_against_the_level_fails():
     run.thresholds[("low", "opposite")] = 0.3
     with pytest.raises(MeasurementError):
         bench.search_all(run, STATICS)
+
+
+def test_classes_apart_by_11_mv():
+    # the opposite-sign classes moved 11 mV farther than the same-sign ones
+    run = FakeRun({("high", "same"): 0.1297, ("high", "opposite"): 0.1409,
+                   ("low", "same"): -0.1283, ("low", "opposite"): -0.1392})
+    searches, _ = bench.search_all(run, STATICS)
+    assert searches["high_opposite"].bracket()[0] < 0.1409 <= searches["high_opposite"].bracket()[1]
+    assert searches["low_opposite"].bracket()[0] < -0.1392 <= searches["low_opposite"].bracket()[1]
+    assert run.edge <= 36
