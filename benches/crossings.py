@@ -17,11 +17,13 @@ from thurs.residue import MeasurementError  # noqa: E402
 # ---------------------------------------------------------------
 # Benches, the figures read from each, and where each runs
 # ---------------------------------------------------------------
-# The OTA bench is the longest, so it runs only where the review found the
-# cascodes short of headroom. The clock generator runs at every crossing.
+# The review found the OTA's PMOS cascodes short of headroom with ss devices
+# and bcs resistors at 1.14 V and 85 C, and the gap between the amplify phases
+# shortest with ff devices at 1.26 V and -20 C. The clock generator also runs
+# at the ss and bcs crossing, where its RC window is shortest against slow gates.
 BENCHES = (
-    ("ota_op",   ("headroom_min_mv",),         ("ss_bcs_low_hot", "ss_bcs_low_cold", "ff_wcs_high_cold")),
-    ("clockgen", ("gap_min_ns", "gap_max_ns"), tuple(crossing.name for crossing in CROSSINGS)),
+    ("ota_op",   ("headroom_min_mv",),         ("ss_bcs_low_hot",)),
+    ("clockgen", ("gap_min_ns", "gap_max_ns"), ("ff_high_cold", "ss_bcs_low_hot")),
 )
 WORST = {"headroom_min_mv": min, "gap_min_ns": min, "gap_max_ns": max}
 

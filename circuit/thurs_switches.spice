@@ -29,7 +29,17 @@ xmkbiap     kyiap  smpa   cbiap  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=
 xminiap     vinp   gap    cbiap  avss  sg13_lv_nmos w=6u     l=0.13u ng=2 ad=1.8p as=1.8p pd=12.6u ps=12.6u
 
 * summing-node switch
-xmsumap     sap    ama    sump   avss  sg13_lv_nmos w=30u    l=0.13u ng=8 ad=9p as=9p pd=60.6u ps=60.6u  $ 120 ohm at ss_cold, pole far above 300 MHz
+* Eight separate 2 um fingers, each with its own mismatch draw. The channel
+* charge stays on the summing node, and one 30 um device gave up to 1.66 mV
+* of offset between the paths.
+xmsumap0    sap    ama    sump   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ 225 ohm at ss_cold, pole far above 300 MHz
+xmsumap1    sap    ama    sump   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumap2    sap    ama    sump   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumap3    sap    ama    sump   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumap4    sap    ama    sump   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumap5    sap    ama    sump   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumap6    sap    ama    sump   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumap7    sap    ama    sump   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
 * CF flip switch and its bootstrap
 xmflap      voutp  fap    cfap   avss  sg13_lv_nmos w=20u    l=0.13u ng=5 ad=6p as=6p pd=40.6u ps=40.6u
@@ -75,7 +85,14 @@ xmkbian     kyian  smpa   cbian  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=
 xminian     vinn   gan    cbian  avss  sg13_lv_nmos w=6u     l=0.13u ng=2 ad=1.8p as=1.8p pd=12.6u ps=12.6u
 
 * summing-node switch
-xmsuman     san    ama    sumn   avss  sg13_lv_nmos w=30u    l=0.13u ng=8 ad=9p as=9p pd=60.6u ps=60.6u
+xmsuman0    san    ama    sumn   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsuman1    san    ama    sumn   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsuman2    san    ama    sumn   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsuman3    san    ama    sumn   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsuman4    san    ama    sumn   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsuman5    san    ama    sumn   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsuman6    san    ama    sumn   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsuman7    san    ama    sumn   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
 * CF flip switch and its bootstrap
 xmflan      voutn  fan    cfan   avss  sg13_lv_nmos w=20u    l=0.13u ng=5 ad=6p as=6p pd=40.6u ps=40.6u
@@ -119,7 +136,14 @@ xmkbibp     kyibp  smpb   cbibp  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=
 xminibp     vinp   gbp    cbibp  avss  sg13_lv_nmos w=6u     l=0.13u ng=2 ad=1.8p as=1.8p pd=12.6u ps=12.6u
 
 * summing-node switch
-xmsumbp     sbp    amb    sump   avss  sg13_lv_nmos w=30u    l=0.13u ng=8 ad=9p as=9p pd=60.6u ps=60.6u
+xmsumbp0    sbp    amb    sump   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumbp1    sbp    amb    sump   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumbp2    sbp    amb    sump   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumbp3    sbp    amb    sump   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumbp4    sbp    amb    sump   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumbp5    sbp    amb    sump   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumbp6    sbp    amb    sump   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumbp7    sbp    amb    sump   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
 * CF flip switch and its bootstrap
 xmflbp      voutp  fbp    cfbp   avss  sg13_lv_nmos w=20u    l=0.13u ng=5 ad=6p as=6p pd=40.6u ps=40.6u
@@ -163,7 +187,14 @@ xmkbibn     kyibn  smpb   cbibn  avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=
 xminibn     vinn   gbn    cbibn  avss  sg13_lv_nmos w=6u     l=0.13u ng=2 ad=1.8p as=1.8p pd=12.6u ps=12.6u
 
 * summing-node switch
-xmsumbn     sbn    amb    sumn   avss  sg13_lv_nmos w=30u    l=0.13u ng=8 ad=9p as=9p pd=60.6u ps=60.6u
+xmsumbn0    sbn    amb    sumn   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumbn1    sbn    amb    sumn   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumbn2    sbn    amb    sumn   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumbn3    sbn    amb    sumn   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumbn4    sbn    amb    sumn   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumbn5    sbn    amb    sumn   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumbn6    sbn    amb    sumn   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsumbn7    sbn    amb    sumn   avss  sg13_lv_nmos w=2u     l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
 * CF flip switch and its bootstrap
 xmflbn      voutn  fbn    cfbn   avss  sg13_lv_nmos w=20u    l=0.13u ng=5 ad=6p as=6p pd=40.6u ps=40.6u
