@@ -9,7 +9,7 @@ THURS design review findings
 1. Findings
 ===========
 
-The plan of the stage was reviewed before design work against the requirements alone. Each finding below is a concrete case that breaks the plan as first written. The table gives the case, its severity, the fix that the design carries and the bench or run that covers it in this project. A later review of the plan added the cases marked R2.
+The plan of the stage was reviewed before design work against the requirements alone. Each finding below is a concrete case that breaks the plan as first written. The table gives the case, its severity, the fix that the design carries and the bench or run that covers it in this project. A later review of the plan added the cases marked R2, the review of the revised plan DR-15 to DR-19, and the review of the first cut on transistors the cases marked R3.
 
 .. list-table::
    :header-rows: 1
@@ -39,12 +39,12 @@ The plan of the stage was reviewed before design work against the requirements a
      - A full-scale sample on one path followed by a sample near +VR/4 on the other: when the new path's input switches close, its capacitors pull the input through 50 ohm while the comparators latch, so D = 0 is taken up to 0.22 V and the residue overranges.
      - Blocks conversion and SNDR at 9 MHz.
      - The new path's bottom-plate and input switches close only after the decision is captured (dck).
-     - Sequence bench (decisions and input disturbance in the decision window, samples alternating between +-0.37 V and 30 mV beside a threshold), run at ss_cold and ff_hot as a make target.
+     - Sequence bench (decisions and input disturbance in the decision window, samples alternating between +-0.37 V and 30 mV beside a threshold) at ss_cold and ff_hot by ``make review``, section 2.3. The decision bench row decision_threshold_shift.
    * - DR-5
      - Amplification waited for the DAC code, about 2 ns, with the OTA open loop. 2 mV of injected offset times 70 dB of gain drives the output toward a rail.
      - Costs settling margin.
      - The CF flip and summing-node switches close one gap after the other path releases the OTA, and CS floats until its DAC switch closes.
-     - Sequence bench (interval with neither amplify phase high, output excursion in it), run at ss_cold as a make target.
+     - Sequence bench (interval without feedback, output excursion in it) at ss_cold and ff_hot by ``make review``, section 2.3.
    * - DR-6
      - The model at nominal corners added the specification's mismatch while the transistor run had none, so 0.5 mV of offset alone moved the residue by 1 mV against the 0.5 mV agreement row.
      - Blocks model agreement.
@@ -69,7 +69,7 @@ The plan of the stage was reviewed before design work against the requirements a
      - A trim MSB change during path A's amplification dumps about 81 fC on the bridge node and moves the residue by about 15 mV.
      - Minor, a glitch in use.
      - Trim register outputs change only while their path samples.
-     - Trim change bench (MSB change during amplification and during sampling against runs without), a make target. The register logic is not built yet and is listed as open.
+     - Trim change bench at tt by ``make review``, section 2.3. The register logic is not built yet and is listed as open.
    * - DR-11
      - Settling was budgeted as one pole. At 60 deg the loop needs 10.5 time constants, and at a beta fu of 61 MHz the error at 20 ns is 3.5 mV.
      - Blocks settling.
@@ -84,7 +84,7 @@ The plan of the stage was reviewed before design work against the requirements a
      - 0.2 fF of coupling from the MSB net to a summing node adds one LSB to the 63 to 64 step.
      - Blocks trim step once drawn.
      - Dummies tied to vcm around the trim units and plates, shielded bit nets, coupling under 0.05 fF.
-     - Not built yet. The core layout is listed as open.
+     - The coupling bench of the core's sign-off lists every bit net against every summing node from the extracted netlist. Largest 0.0397 fF (trima6 to sap), section 2.6.
    * - DR-14
      - A model with slew and one time constant predicts 0.01 mV to 0.09 mV of settling error where the transistors leave 0.33 mV at ss_hot.
      - Costs model agreement margin.
@@ -94,7 +94,77 @@ The plan of the stage was reviewed before design work against the requirements a
      - The gain and settling rows are judged on the schematic. 20 fF of routing across one path's CF lowers its gain by about 2%, beyond the trim range, while trim_step still passes and the schematic benches never see it.
      - Blocks gain error and settling once drawn.
      - When the core is drawn, the stage and settling benches run with the extracted thurs_mdac at every corner, fail when that netlist is missing, and label their figures as extracted.
-     - Not built yet. The core layout and its extracted runs are listed as open.
+     - thurs_core is drawn and every stage-level bench of the sign-off simulates its extracted netlist at every corner. The stage figures in the README are labelled extracted.
+   * - DR-15
+     - A listed thurs_mdac that wraps the drawn core hides its layout, so stage benches would simulate the schematic while their figures say extracted, and a trim bench on a schematic copy never sees the bit-net coupling.
+     - Blocks gain error, settling and trim step once drawn.
+     - thurs_core (drawn) and thurs_switches (schematic) are leaves, with no parent listed. The trim bench runs on the drawn cell alone.
+     - The core's sign-off (DRC, LVS, trim step on the extracted cell) and the stage log, which names the extracted netlist at every corner, section 2.6.
+   * - DR-16
+     - With the model bench, the agreement runs and the extracted core the CI would have needed 220 to 330 CPU minutes.
+     - Blocks the CI time.
+     - Seed runs on short level sets, a ceiling of 200 CPU minutes.
+     - CPU time of each bench from build/signoff, section 2.7. The stage run misses its 8-minute target and is listed as open.
+   * - DR-17
+     - At ss_cold the latch moves to 1.3 ns after Ss. Closing the flip switch while the input switch is still turning off joins vin and vout and moves the input before the latch.
+     - Costs settling margin, can flip decisions.
+     - The flip and summing switches of the new path close only once its input switches are off. A phase budget of 3 ns before settling.
+     - Clock generator bench (order of the edges), sequence bench at ss_cold and ff_hot, settling at ss_hot, section 2.3.
+   * - DR-18
+     - Discharging a bootstrapped gate before the bottom plate leaves the top plate at about 2 V across its switch, and an exemption for boost plates let a bottom plate below ground pass.
+     - Costs reliability margin.
+     - The input is disconnected from the boost capacitor first. Only boosted gates and top plates may rise above avdd, every other node stays within 0.1 V of the rails.
+     - Stress bench rows at the four corners and at ff, 1.26 V and -20 C, section 2.4.
+   * - DR-19
+     - The OTA input node is never reset, so the previous residue leaves about 0.019% of its level against the 0.02% bound.
+     - Costs conversion margin.
+     - The OTA inputs are shorted to each other in the gap between the amplify phases.
+     - Stage bench with predecessors of both signs, printing each path's memory coefficient. The short is built, the memory stays at 0.075% to 0.085% and is listed as open (R3-3).
+   * - R3-1
+     - smpa_b released the boost capacitor's bottom plate about 50 ps before the boost started. At ff_hot the bottom plate reached -0.445 V and enable devices saw 1.69 V.
+     - Costs reliability margin, every cycle.
+     - Each bootstrap is a latch floating on its boost capacitor. The bottom plate is released a dlygate4sd2 before the enable rises, and a device holds it at the input while the gate draws on the boost. Lowest node now -0.021 V.
+     - Stress bench rows, section 2.4.
+   * - R3-2
+     - At turn-off the bottom plate was grounded while the gate was still boosted, so the input switch tied vinp to ground through the source. The input common mode fell by 55 mV to 66 mV while the comparators latched, and their thresholds moved out to +-0.130 V to +-0.145 V.
+     - Blocks conversion at the thresholds.
+     - The bootstrap latch pulls the gate to the bottom plate before the plate is grounded, and the latch clock rises only once the input switches are off.
+     - Decision bench row decision_threshold_shift at tt, ss_cold and ff_hot (42 mV, 26 mV and 40 mV before the fix) and the sequence bench, sections 2.3 and 2.5.
+   * - R3-3
+     - About 0.1% to 0.15% of the previous sample's level appeared in the residue, and in a fixed level order it read as gain error on path B.
+     - Blocks conversion at ff_hot.
+     - The stage bench gives each path predecessors of both signs in a varied order and fits the previous residue and decision as terms of their own. The DR-19 short is built.
+     - Stage bench at every corner. The fitted memory is 0.075% and 0.085% at tt on the extracted core against 0.02%. The extracted couplings of the core account for at most 0.011%, and the cause is not found. Listed as open.
+   * - R3-4
+     - The pick and the hold of seed 1 at the same 1.2 V and 27 C disagreed by 0.225%.
+     - Blocks gain mismatch.
+     - Varied level order, a fit with per-decision offsets and memory terms, and the hold's first levels equal to the pick's.
+     - The stage bench prints pick_hold_difference_pct at every corner and seed, section 2.5.
+   * - R3-5
+     - The vcmi error amplifier's tail was in triode at every corner, vcmi sat 15 mV to 18 mV low, and 25 uA of load dropped it by 172 mV at ss_cold.
+     - Blocks settling on the extracted core.
+     - An NMOS-input error amplifier and a 45 uA follower.
+     - OTA operating-point bench (vcmi at every corner and crossing), settling on the extracted core at every corner, section 2.2.
+   * - R3-6
+     - With ss devices and bcs resistors at 1.14 V and 85 C the OTA's PMOS cascodes had -10.6 mV of headroom, and at ff, 1.26 V and -20 C the gap between the amplify phases was 0.266 ns.
+     - Blocks OTA gain at a crossing, costs settling.
+     - Wider PMOS cascodes and moved cascode biases. The swap window is timed by an rppd and MIM line, which spreads less than gate delays.
+     - Crossings bench rows crossing_headroom, crossing_gap_min and crossing_gap_max, and ``make crossings``, section 2.2.
+   * - R3-7
+     - ``tran 20p`` held ngspice's internal step at 20 ps.
+     - Blocks the CI time.
+     - TMAX of 1 ns, a save list, trap integration with a charge tolerance of 30 aC, and the pick's run continued as the hold where codes and conditions allow.
+     - Before and after runs in the stage bench notes. One run at tt takes 505 s to 529 s of CPU against 480 s and is listed as open.
+   * - R3-8
+     - The clock generator bench paired B's bottom-plate edge with the next Ss edge and loaded ss with 60 fF, and the sub-DAC comment gave its glitch as under 1%.
+     - A false figure.
+     - Every interval is measured from one clock edge, the bench drives the stage's own loads, and the comment gives the measured 2.2%.
+     - Clock generator bench at every corner and crossing, section 2.2.
+   * - R3-9
+     - After reset the residue carried -0.37% to -0.81% of the previous sample for 0.4 us to 0.9 us.
+     - Blocks conversion after every reset.
+     - The slow node was vcmi behind its saturated buffer (R3-5). The start file sets every capacitor that holds a level for longer than a phase.
+     - Stage bench. The stage converts from the third clock edge after rst_n rises (57 ns), at tt and ss_cold.
 
 
 2. Recorded runs

@@ -26,6 +26,8 @@ The stage benches start from initial conditions because the switched-capacitor n
 
 With those initial conditions every residue of the stage bench, from the first judged sample (the third edge after rst_n rises, 57 ns later), lies within 20 uV of its path's fit at tt and at ss_cold, and no trend with time shows. A run at tt that asserted rst_n for 52 ns after 12 samples converted the second sample after the release (32 ns after it) within 15 uV of the fit, and the first within 0.1 mV, because its predecessor is the residue left in reset. The same run at ss_cold matched the residues after the start within 33 uV from the second sample and within 5 uV after 0.2 us. vcmi moves by about 1.4 mV when reset is released and recovers in about 0.1 us, and in steady state it varies by less than 0.05 mV from one sampling instant to the next.
 
+Those runs used the schematic core. On the extracted core the first judged sample lies 19 uV off a fit of the other samples at tt and 98 uV off at ss_cold, inside the scatter of the next five samples (up to 116 uV), while the second warm-up sample is still 3.9 mV off at ss_cold (stage bench notes, section 6). The stage therefore converts from the third clock edge after rst_n rises, 57 ns later, at both corners.
+
 From a supply ramp with every capacitor empty, vcmi itself takes 0.49 us at tt and 0.64 us at ss_cold to come within 1 mV, because the follower's 45 uA recharges 38 pF. A chip sees that once at power-up, and the benches skip it through their initial conditions.
 
 ## Step control
