@@ -16,6 +16,7 @@ pytest:
 signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
+	    $(PYTHON) -m thurs.runtimes build/signoff/$$(basename $$config .toml) || status=1; \
 	done; exit $$status
 
 # The drawn core's GDS, from its Magic script (build/ is never committed)
