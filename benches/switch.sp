@@ -64,6 +64,14 @@ vflb    flb_s    0 pwl(0 0 3n 0 3.05n {vdd} 24.5n {vdd} 24.55n 0)
 vflbb   flbb_s   0 pwl(0 {vdd} 3n {vdd} 3.05n 0 24.5n 0 24.55n {vdd})
 vdacon  dacon_s  0 pwl(0 0 3.2n 0 3.25n {vdd} 24.4n {vdd} 24.45n 0)
 vdaconb daconb_s 0 pwl(0 {vdd} 3.2n {vdd} 3.25n 0 24.4n 0 24.45n {vdd})
+* A's flip bootstrap is a latch with no defined state at the operating point,
+* and at ff_hot it settles on, so one short flip pulse puts it off first.
+vbfa    bfa_s    0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0 1.8n 0 1.85n {vdd})
+vfla    fla_s    0 pwl(0 0 0.5n 0 0.55n {vdd} 1.5n {vdd} 1.55n 0)
+vflab   flab_s   0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 1.5n 0 1.55n {vdd})
+rbfa    bfa_s    bfa    50
+rfla    fla_s    fla    50
+rflab   flab_s   fla_b  50
 rbia    bia_s    bia    50
 rsmpa   smpa_s   smpa   50
 rsmpab  smpab_s  smpa_b 50
@@ -84,9 +92,6 @@ rsmpb   lo smpb   50
 rsmpbb  hi smpb_b 50
 rbib    hi bib    50
 rama    lo ama    50
-rfla    lo fla    50
-rflab   hi fla_b  50
-rbfa    hi bfa    50
 rshort  lo short  50
 rua1    hi ua_p1  50
 rua2    hi ua_p2  50

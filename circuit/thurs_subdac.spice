@@ -19,8 +19,9 @@ xdl     dl       low                     dvdd dvss  sg13g2_inv_1
 * path enables
 * Each enable latch opens at dck with D tied high and is cleared while its am is
 * low. The NAND enable arrives after the flops have settled. The NOR disable falls
-* together with the last flop output. Gates that stay off move by up to 2.2% of
-* the supply with the real switches as load, far from any threshold.
+* together with the last flop output. Gates that stay off move by up to 2.3% of
+* the supply with the real switches as load, and by 12% (0.14 V) at ss_hot,
+* still far below the threshold of any DAC switch.
 xclra   clear_a  ama rst_n               dvdd dvss  sg13g2_and2_1
 xclrb   clear_b  amb rst_n               dvdd dvss  sg13g2_and2_1
 xlena   open_a shut_a dvdd dck clear_a   dvdd dvss  sg13g2_dlhr_1
