@@ -29,7 +29,9 @@ vtb4 trimb4 0 0
 vtb5 trimb5 0 0
 vtb6 trimb6 0 {vdd}
 
-.tran 20p 240n uic
+* The residue of edge 8 is read at 262.4 ns. TMAX 1 ns as in the stage bench.
+.option method=trap chgtol=3e-14
+.tran 20p 265n 0 1n uic
 .save v(voutp) v(voutn)
 
 .control

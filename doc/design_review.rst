@@ -170,9 +170,12 @@ The plan of the stage was reviewed before design work against the requirements a
 2. Recorded runs
 ================
 
-The review benches below were run by `signoff sim` on 2026-12-20 on the schematic, one corner at a time, and are repeated by ``make review``. Their figures are not rows of the sign-off.
+The runs below were made with ``signoff sim`` on 2026-12-21 on main after the timing and decision work had landed (commits 8ca84e4 to the present), one corner at a time. The review benches are repeated by ``make review`` and ``make crossings`` and are not rows of the sign-off. A block bench simulates the schematic of its blocks, the core's schematic included. The stage-level benches of the sign-off (stage, decision, settling) simulate the extracted core with the other blocks as schematics.
 
-The switch bench gives the following on-resistance and tracking figures of path A, p side.
+2.1 Block benches at the corners
+--------------------------------
+
+The switch bench gives the following on-resistance and tracking figures of path A, p side. A's flip bootstrap is pulsed off first, because its latch has no defined state at the operating point and at ff_hot settles on.
 
 .. list-table::
    :header-rows: 1
@@ -183,25 +186,30 @@ The switch bench gives the following on-resistance and tracking figures of path 
      - ss_hot
      - ff_hot
    * - Input switch, worst on-resistance over 0.4 V to 0.8 V (ohm)
-     - 41.5
-     - 49.7
-     - 53.4
-     - 39.4
+     - 49.3
+     - 60.7
+     - 61.7
+     - 46.4
    * - CF flip switch, worst on-resistance (ohm)
-     - 49.1
-     - 58.6
-     - 63.4
-     - 46.8
+     - 52.8
+     - 64.5
+     - 68.0
+     - 49.8
+   * - Summing-node switch, eight 2 um fingers (ohm)
+     - 125
+     - 264
+     - 219
+     - 86
    * - DAC switch, worst on-resistance (ohm)
      - 148.5
      - 227.4
      - 192.2
      - 114.6
    * - Input tracking delay spread over the swing (ps)
-     - 1.33
-     - 2.32
-     - 2.08
-     - 0.78
+     - 1.87
+     - 3.36
+     - 2.85
+     - 1.13
 
 The OTA operating-point bench gives the following headroom and currents.
 
@@ -214,23 +222,265 @@ The OTA operating-point bench gives the following headroom and currents.
      - ss_hot
      - ff_hot
    * - Smallest Vds - Vdsat of the OTA (mV)
-     - 66.0
-     - 58.5
-     - 51.7
-     - 61.3
+     - 62.0
+     - 54.2
+     - 63.2
+     - 69.5
    * - OTA and CMFB current (uA)
-     - 903
-     - 729
-     - 898
-     - 1175
+     - 896
+     - 703
+     - 902
+     - 1188
    * - Output stage quiescent current (uA)
-     - 278
-     - 221
-     - 273
-     - 363
+     - 275
+     - 211
+     - 275
+     - 368
+   * - vcmi, average (V)
+     - 0.322
+     - 0.299
+     - 0.301
+     - 0.346
 
-The output quiescent current at ff_hot is 1.31 times the typical one, inside the factor of 2 that DR-2 allows. The OTA current at ff_hot is above the 1.1 mA first-cut target and is listed as open.
+The output quiescent current at ff_hot is 1.34 times the typical one, inside the factor of 2 that DR-2 allows. The OTA current at ff_hot is above the 1.1 mA first-cut target and is listed as open.
 
-The clock generator bench gives gaps of 0.354 ns (tt), 0.402 ns to 0.419 ns (ss_cold), 0.487 ns (ss_hot) and 0.321 ns to 0.324 ns (ff_hot) between one path releasing the OTA and the other taking it, inside the 0.3 ns to 0.5 ns window at every corner. The sub-DAC bench gives no decode error at any corner and a decision-to-switch delay of 0.465 ns at tt and 0.646 ns at ss_hot, above the 0.6 ns first-cut target, which is listed as open.
+The clock generator bench loads every phase with the stage's own switches, core, sub-DAC and comparators and measures each interval from one clock edge. The sub-DAC bench drives the real switches and core.
 
-The sequence bench was run at tt only (``signoff sim benches/review.toml sequence --corner tt``). It printed 4 decision errors of 12, an input disturbance of 15.5 mV in the decision window, a longest interval without feedback of 0.346 ns and an output excursion of 12.0 mV in it. Each of the four errors is a sample 30 mV beyond a threshold that follows a full-scale sample of the other sign and reads D = 0, so the DR-4 case still fails and is listed as open. The residue stays within range because of the stage's redundancy. The trim-change bench has not been run yet.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Gap between the amplify phases (ns)
+     - 0.379
+     - 0.488
+     - 0.458
+     - 0.316
+   * - Bottom-plate switch after Ss (ns)
+     - 0.156
+     - 0.211
+     - 0.216
+     - 0.121
+   * - Latch clock after the input switches are off (ns)
+     - 0.269
+     - 0.390
+     - 0.479
+     - 0.186
+   * - Flip and summing switches close after the input switches are off (ns)
+     - 0.413
+     - 0.530
+     - 0.586
+     - 0.338
+   * - Sub-DAC decision to DAC switch (ns)
+     - 0.411
+     - 0.566
+     - 0.572
+     - 0.315
+   * - Sub-DAC glitch on a gate that stays off (% of the supply)
+     - 2.2
+     - 3.1
+     - 12.1
+     - 2.3
+
+The sub-DAC decodes without error at every corner. Its 12% glitch at ss_hot is 0.14 V on a gate that stays off, far below the threshold of any DAC switch. At ss_cold the latch clock rises 1.35 ns after Ss, above the 1.3 ns of the phase budget, while the DAC switches still move inside the budget's 2.9 ns. This is listed as open.
+
+2.2 Crossings of the ranges
+--------------------------
+
+Each block's shortest bench was run once at the crossings of the ranges by ``make crossings`` (``signoff sim benches/review.toml BENCH --corner CROSSING``), with the core's schematic. The comparator, OTA, stability, start-up and trim benches ran on main at commit 4c366dc, whose blocks they simulate are unchanged since. The crossings are slow and cold (ss_cold), fast and hot at low supply (ff_hot_low, ff_wcs_hot), fast and cold at high supply (ff_cold_high, ff with bcs passives at 1.26 V and -20 C), and passives against transistors both ways (ss_bcs_hot and ss_bcs_cold with bcs passives on ss transistors at 1.14 V, ff_wcs_hot with wcs passives on ff transistors). The comparator figure is the worst of its 20 mismatch seeds. Every row of the specification that these benches print is met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ss_bcs_hot
+     - ss_bcs_cold
+     - ff_wcs_hot
+     - ff_hot_low
+     - ff_cold_high
+   * - Comparator threshold error, 20 seeds (mV)
+     - 20.6
+     - 24.3
+     - 20.4
+     - 26.3
+     - 26.1
+     - 21.8
+   * - Smallest Vds - Vdsat of the OTA (mV)
+     - 54.2
+     - 52.7
+     - 58.0
+     - 53.8
+     - 66.3
+     - 61.5
+   * - OTA and CMFB current (uA)
+     - 703
+     - 1129
+     - 897
+     - 878
+     - 1104
+     - 925
+   * - Loop phase margin (deg)
+     - 76.1
+     - 65.0
+     - 72.1
+     - 67.3
+     - 62.8
+     - 65.3
+   * - CM loop phase margin (deg)
+     - 52.8
+     - 47.4
+     - 47.1
+     - 52.4
+     - 47.2
+     - 45.0
+   * - Bias start-up (us)
+     - 0.119
+     - 0.092
+     - 0.099
+     - 0.099
+     - 0.078
+     - 0.083
+   * - Trim range about code 64 (%)
+     - 1.903
+     - 1.907
+     - 1.907
+     - 1.903
+     - 1.907
+     - 1.907
+   * - Largest trim step (%)
+     - 0.0341
+     - 0.0341
+     - 0.0341
+     - 0.0341
+     - 0.0341
+     - 0.0341
+
+The switch, clock generator and sub-DAC benches at the same crossings give the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_bcs_hot
+     - ss_bcs_cold
+     - ff_wcs_hot
+     - ff_hot_low
+     - ff_cold_high
+   * - Input switch, worst on-resistance (ohm)
+     - 72.0
+     - 79.4
+     - 50.7
+     - 57.6
+     - 43.3
+   * - Summing-node switch (ohm)
+     - 220
+     - 269
+     - 126
+     - 126
+     - 82
+   * - Input tracking delay spread (ps)
+     - 3.01
+     - 3.83
+     - 1.71
+     - 1.78
+     - 1.33
+   * - Gap between the amplify phases (ns)
+     - 0.326 to 0.354
+     - 0.346 to 0.359
+     - 0.453
+     - 0.322
+     - @CG_FCH@
+   * - Sub-DAC decision to DAC switch (ns)
+     - 0.571
+     - 0.566
+     - 0.377
+     - 0.377
+     - @SD_FCH@
+
+The CM loop keeps 45.0 deg at ff_cold_high, just at its limit, and the OTA draws 1129 uA at ss_bcs_hot, where the constant-gm current rises as the resistor falls. The sign-off's crossings bench holds the OTA headroom at ss with bcs passives, 1.14 V and 85 C (52.7 mV against 50 mV) and the gap at ff, 1.26 V, -20 C and at the ss and bcs crossing (0.317 ns to 0.355 ns) as rows.
+
+2.3 Sequence and trim change
+----------------------------
+
+The sequence bench runs the whole stage with samples alternating between +-0.37 V and 30 mV beside a threshold (DR-4, DR-5, DR-17). The tt column is from the same bench on the timing work before the OTA input short was moved (commit ab06a98).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Decision errors of 12
+     - 0
+     - 0
+     - 0
+   * - Differential input disturbance in the evaluation window (mV)
+     - 10.6
+     - 8.5
+     - 11.6
+   * - Common-mode input disturbance in the evaluation window (mV)
+     - 9.5
+     - 6.8
+     - 12.3
+   * - Gap between the amplify phases (ns)
+     - 0.381
+     - 0.493
+     - 0.310
+   * - Longest interval without feedback (ns)
+     - 0.381
+     - 0.493
+     - 0.310
+   * - Output excursion in it (mV)
+     - 98
+     - 86
+     - 101
+
+The differential disturbance is -2.7% of the input and peaks as the latch clock rises, whatever the previous residue, which points to the comparators' kickback. The output excursion while the loop is open is larger than before, because the new path's flip switch now closes onto its floating CF first, and the charge on the summing-side plates is kept. @TRIM_CHANGE@
+
+2.4 Bootstrap stress
+--------------------
+
+The stress bench loads the bootstraps as the stage does and prints the extremes of every bootstrap node and device against section 2 of the plan (avss - 0.1 V, avdd + 0.1 V and 1.05 times the supply). The four corners are from commit c299dc7, before the swap window moved, which changed no bootstrap drive. The ff_hot column at -20 C is from the sign-off configuration's stress rows on main.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_hot, -20 C
+   * - Lowest node of any bootstrap (V)
+     - -0.014
+     - -0.021
+     - -0.014
+     - -0.011
+     - -0.014
+   * - Largest Vgs, Vgd or Vds, input bootstrap (V)
+     - 1.216
+     - 1.172
+     - 1.167
+     - 1.280
+     - 1.282
+   * - Largest Vgs, Vgd or Vds, flip bootstrap (V)
+     - 1.221
+     - 1.164
+     - 1.165
+     - 1.284
+     - 1.283
+   * - Highest unboosted node (V)
+     - 1.224
+     - 1.179
+     - 1.165
+     - 1.278
+     - 1.282
+
+Boosted gates and top plates reach 2.02 V (input) and 1.88 V (flip). Every figure is inside its bound, and the sign-off holds them as rows at the four corners and at ff, 1.26 V and -20 C.
+
+@STAGE_SECTION@
