@@ -393,13 +393,13 @@ The switch, clock generator and sub-DAC benches at the same crossings give the f
      - 0.346 to 0.359
      - 0.453
      - 0.322
-     - @CG_FCH@
+     - 0.317
    * - Sub-DAC decision to DAC switch (ns)
      - 0.571
      - 0.566
      - 0.377
      - 0.377
-     - @SD_FCH@
+     - 0.302
 
 The CM loop keeps 45.0 deg at ff_cold_high, just at its limit, and the OTA draws 1129 uA at ss_bcs_hot, where the constant-gm current rises as the resistor falls. The sign-off's crossings bench holds the OTA headroom at ss with bcs passives, 1.14 V and 85 C (52.7 mV against 50 mV) and the gap at ff, 1.26 V, -20 C and at the ss and bcs crossing (0.317 ns to 0.355 ns) as rows.
 
