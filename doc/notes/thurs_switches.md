@@ -17,3 +17,11 @@ The input common mode still falls by about 23 mV at tt, 0.7 ns after clk. That d
 ## ck above the top plate at ff_hot
 
 With the kick capacitor at 10 um square, ck of the input bootstraps stayed above the top plate while the bottom plate was being grounded, because the 1.5 um xmkt could not discharge the kick capacitor as fast as the plates fell. xmdis saw 1.3224 V gate-source at ff_hot, against 1.323 V. xmkt is now 3 um wide, and the largest terminal voltage of an input bootstrap at ff_hot is 1.280 V.
+
+## Offset difference from the summing-node switches
+
+Over the eight mismatch seeds at tt the offset between the paths reached 1.66 mV (seed 5), against 0.5 mV. When a path's summing-node switch closes for its amplify phase, its channel charge (about 26 fC for the 30 um device) is drawn from the path's summing-side plates and stays there for the whole phase, so any difference between the switches of the two paths is an offset. The kit draws a length error of 2 nm for each instance whatever its width, so one 30 um device with ng=8 varied its channel charge by about 1.5%. The seed 5 run with the mismatch of the four summing switches turned off gave 0.353 mV. The switches are now eight separate 2 um fingers, 16 um in all, which halves the charge and averages eight draws. Their resistance rose from about 120 ohm to 264 ohm at ss_cold, and the 40 MS/s settling error at ss_hot moved from 0.008 mV to 0.014 mV. The offsets left come from the core's bottom-plate and bridge-reset switches, whose charge lands on the plates while the bottom plates still follow the input.
+
+## Flip bootstrap latch at power-up
+
+The switch bench held A's flip enable low from the start, and at ff_hot the operating point settled with the flip bootstrap latch on (gate at 1.21 V), so vin and vout were joined through the flip switch and the CF input switch read 4.6 ohm with tracking delays of -547 ps to 445 ps. The bench now pulses the flip bootstrap once before it measures. A chip can power up in the same state, which lasts until the path's first amplify phase after reset ends.
