@@ -44,6 +44,9 @@ run
 let vres = v(voutp) - v(voutn)
 meas tran base6 find vres at=212.4n
 meas tran base8 find vres at=262.4n
+* Each run starts a new plot, so the figures are kept as variables
+set base6 = $&base6
+set base8 = $&base8
 
 * change in the middle of A's amplification
 alterparam afinal=0
@@ -52,6 +55,7 @@ reset
 run
 let vres = v(voutp) - v(voutn)
 meas tran amp6 find vres at=212.4n
+set amp6 = $&amp6
 
 * change in the middle of A's sampling
 alterparam tchange=222.5n
@@ -59,6 +63,7 @@ reset
 run
 let vres = v(voutp) - v(voutn)
 meas tran samp8 find vres at=262.4n
+set samp8 = $&samp8
 
 * code 0 throughout, the reference for the sampling case
 alterparam tchange=1n
@@ -66,10 +71,11 @@ reset
 run
 let vres = v(voutp) - v(voutn)
 meas tran static8 find vres at=262.4n
+set static8 = $&static8
 
-let trim_glitch_amplifying_mv = abs(amp6 - base6) * 1e3
-let trim_glitch_sampling_mv = abs(samp8 - static8) * 1e3
-let trim_code_effect_mv = abs(static8 - base8) * 1e3
+let trim_glitch_amplifying_mv = abs($amp6 - $base6) * 1e3
+let trim_glitch_sampling_mv = abs($samp8 - $static8) * 1e3
+let trim_code_effect_mv = abs($static8 - $base8) * 1e3
 echo "trim_glitch_amplifying_mv = $&trim_glitch_amplifying_mv"
 echo "trim_glitch_sampling_mv = $&trim_glitch_sampling_mv"
 echo "trim_code_effect_mv = $&trim_code_effect_mv"
