@@ -12,11 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from stage import (METHOD, PERIOD_NS, TRIM_MIDDLE, WARMUP_EDGES,  # noqa: E402
-                   WARMUP_LEVEL, edge_ns, trim_params)
+from stage import PERIOD_NS, WARMUP_EDGES, WARMUP_LEVEL, edge_ns, stage_deck  # noqa: E402
 from thurs.decision import (BracketSearch, largest_magnitude, latch_high,  # noqa: E402
                             threshold_shifts, window_extreme)
-from thurs.ngspice import VALUE_LINE, Session, check_log, read_values  # noqa: E402
+from thurs.ngspice import Session, check_log, read_values  # noqa: E402
 from thurs.residue import MeasurementError  # noqa: E402
 
 # ---------------------------------------------------------------
@@ -86,8 +85,7 @@ def static_thresholds(folder):
     (folder / "run.log").write_text(text)
     if result.returncode != 0:
         raise MeasurementError(f"comparator deck: ngspice exited with {result.returncode}")
-    # its figure names hold the word error, which check_log would take for a fault
-    check_log("\n".join(line for line in text.splitlines() if not VALUE_LINE.match(line)))
+    check_log(text)
     values = read_values(text, ["threshold_high_mv", "threshold_low_mv"])
     return {"high": 1e-3 * values["threshold_high_mv"], "low": 1e-3 * values["threshold_low_mv"]}
 
@@ -96,25 +94,12 @@ def static_thresholds(folder):
 # Stage deck
 # ---------------------------------------------------------------
 def write_deck(folder):
-    trims = " ".join(trim_params(TRIM_MIDDLE, TRIM_MIDDLE))
-    lines = [
-        "THURS comparator thresholds inside the stage",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'circuit' / 'thurs_stage.spice'}",
-        f".include {ROOT / 'benches' / 'stage_fixture.spice'}",
-        f".include {ROOT / 'benches' / 'stage_trim.spice'}",
-        f".param {trims}",
+    lines = stage_deck("THURS comparator thresholds inside the stage", [
         "* level source, altered between phases; 1k and 0.3p give it a 0.3 ns edge",
         f"vlevel vlevel 0 dc {WARMUP_LEVEL}",
         "redge  vlevel vdiff 1k",
         "cedge  vdiff  0     0.3p",
-        "vclk clk_s 0 pulse(0 {vdd} 12.5n 50p 50p 12.45n 25n)",
-        f".include {ROOT / 'benches' / 'stage_start.spice'}",
-        ".option reltol=1e-4",
-        METHOD,
-        ".end",
-    ]
+    ])
     deck = folder / "decision_run.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck

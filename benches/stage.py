@@ -90,24 +90,28 @@ def trim_params(code_a, code_b):
 # ---------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------
-def write_deck(folder, plan):
-    differential = input_pwl(plan)
+def stage_deck(title, input_lines):
+    """The stage in its fixture at code 64, driven by the given input source lines."""
     trims = " ".join(trim_params(TRIM_MIDDLE, TRIM_MIDDLE))
-    lines = [
-        "THURS stage residue run",
+    return [
+        title,
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'circuit' / 'thurs_stage.spice'}",
         f".include {ROOT / 'benches' / 'stage_fixture.spice'}",
         f".include {ROOT / 'benches' / 'stage_trim.spice'}",
         f".param {trims}",
-        f"vdiff vdiff 0 pwl({differential})",
+        *input_lines,
         "vclk clk_s 0 pulse(0 {vdd} 12.5n 50p 50p 12.45n 25n)",
         f".include {ROOT / 'benches' / 'stage_start.spice'}",
         ".option reltol=1e-4",
         METHOD,
         ".end",
     ]
+
+
+def write_deck(folder, plan):
+    lines = stage_deck("THURS stage residue run", [f"vdiff vdiff 0 pwl({input_pwl(plan)})"])
     deck = folder / "stage_run.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck

@@ -483,4 +483,154 @@ The stress bench loads the bootstraps as the stage does and prints the extremes 
 
 Boosted gates and top plates reach 2.02 V (input) and 1.88 V (flip). Every figure is inside its bound, and the sign-off holds them as rows at the four corners and at ff, 1.26 V and -20 C.
 
-@STAGE_SECTION@
+2.5 The stage on the extracted core
+-----------------------------------
+
+The decision bench finds each comparator's threshold inside the running stage from probes near +-100 mV after full-scale predecessors of both signs, and prints its move against the same comparator's static threshold at that corner. The first column of each corner is main before the bootstrap and latch timing was mended, the second the present design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt
+     - ss_cold before
+     - ss_cold
+     - ff_hot before
+     - ff_hot
+   * - Largest threshold shift (mV)
+     - 42
+     - 7
+     - 26
+     - 6
+     - 40
+     - 6
+   * - Common-mode input disturbance in the window (mV)
+     - 61.8
+     - 10.0
+     - 45.5
+     - 7.6
+     - 71.2
+     - 13.3
+   * - Latch clock after the clock edge (ns)
+     - 0.54
+     - 1.19
+     - 0.64
+     - 1.63
+     - 0.48
+     - 0.91
+   * - CPU time (s)
+     - 442
+     - 614
+     - 662
+     - 627
+     - 638
+     - 498
+
+With the worst static threshold error of 26.3 mV (ff_wcs_hot, section 2.2), the comparators stay within the specification's 40 mV inside the stage. At ss_cold one probe within a few mV of a threshold resolved after dck, and the stage then kept the previous decision of that comparator, because its SR latch holds. The plan says that an undecided comparator reads as D = 0. Either result is an adjacent code, which redundancy tolerates, and the difference is listed as open.
+
+The stage bench (``signoff sim signoff/thurs.toml stage``) gives the following on the extracted core. The ss_hot column is from the CI sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Picked codes, A and B
+     - 64, 62
+     - 63, 62
+     - @SSH_CODES@
+     - 63, 61
+   * - Gain error after trim (%)
+     - 0.013
+     - 0.048
+     - @SSH_GAIN@
+     - 0.023
+   * - Residue error (LSB)
+     - 0.433
+     - 0.436
+     - @SSH_RES@
+     - 0.555
+   * - Memory of the previous residue, A and B (%)
+     - 0.075, 0.084
+     - 0.057, 0.067
+     - @SSH_MEM@
+     - 0.091, 0.115
+   * - Memory of the previous decision, A and B (mV)
+     - -0.18, -0.17
+     - -0.16, -0.12
+     - @SSH_DMEM@
+     - -0.20, -0.21
+   * - Pick against hold (%)
+     - 0.023
+     - 0.050
+     - @SSH_PH@
+     - 0.037
+
+At tt the pick and the hold run at the same 1.2 V and 27 C, so their difference tests the fit. At the other corners it also holds the drift of the gain over supply and temperature. The memory of the previous residue is three to six times the plan's 0.02% at every corner. The OTA input short in the gap (DR-19) did not move it, and neither did moving the swap window, and the extracted cross-path couplings of the core from the other path's CF bottom plates, which hold the previous residue at the sampling instant, account for at most 0.011%. It is listed as open.
+
+The eight mismatch seeds at tt, each holding the 8-level set at its picked codes, give the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - Picked codes, A and B
+     - 63, 62
+     - 63, 61
+     - 64, 63
+     - 63, 63
+     - 63, 61
+     - 62, 62
+     - 64, 61
+     - 63, 61
+   * - Gain mismatch after trim (%)
+     - 0.001
+     - 0.008
+     - 0.070
+     - 0.002
+     - 0.007
+     - 0.003
+     - 0.043
+     - 0.004
+   * - Offset difference (mV)
+     - 0.351
+     - 0.015
+     - 0.522
+     - 0.110
+     - 0.444
+     - 0.207
+     - 0.329
+     - 0.395
+   * - Pick against hold (%)
+     - 0.006
+     - 0.005
+     - 0.067
+     - 0.002
+     - 0.004
+     - 0.002
+     - 0.043
+     - 0.006
+
+Before the summing-node switches were split, the CI sign-off run of the previous landing gave offset differences from 0.057 mV to 1.656 mV over the same seeds, four of them above 0.5 mV. The channel charge that a path's summing switch draws when it closes stays on the path's plates, and the kit gives each instance its own length error whatever its width. With the mismatch of those four switches turned off, seed 5 gave 0.353 mV in place of 1.656 mV. The switches are now eight separate 2 um fingers of half the former width, and seed 3 remains above the limit at 0.522 mV. On seeds 3 and 7 the pick and the hold disagree by more than one trim step, and the gain mismatch after trim follows that disagreement. Both are listed as open.
+
+2.6 The drawn core
+------------------
+
+``signoff run signoff/thurs_core.toml`` passes with zero DRC errors and an LVS match. The trim bench on the extracted core gives a largest step of 0.0353% to 0.0358% over the four corners, and the coupling bench gives 0.0397 fF as the largest coupling from a trim bit net to a summing-side plate (trima6 to sap), against 0.05 fF (DR-13). The planted fault that wires one trim unit to the wrong bit fails LVS. The stage log of every stage-level bench names the core's netlist as extracted by Magic (DR-15, R2-1).
+
+2.7 CPU time
+------------
+
+@CPU_SECTION@
