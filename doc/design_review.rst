@@ -288,7 +288,7 @@ The clock generator bench loads every phase with the stage's own switches, core,
 The sub-DAC decodes without error at every corner. Its 12% glitch at ss_hot is 0.14 V on a gate that stays off, far below the threshold of any DAC switch. At ss_cold the latch clock rises 1.35 ns after Ss, above the 1.3 ns of the phase budget, while the DAC switches still move inside the budget's 2.9 ns. This is listed as open.
 
 2.2 Crossings of the ranges
---------------------------
+---------------------------
 
 Each block's shortest bench was run once at the crossings of the ranges by ``make crossings`` (``signoff sim benches/review.toml BENCH --corner CROSSING``), with the core's schematic. The comparator, OTA, stability, start-up and trim benches ran on main at commit 4c366dc, whose blocks they simulate are unchanged since. The crossings are slow and cold (ss_cold), fast and hot at low supply (ff_hot_low, ff_wcs_hot), fast and cold at high supply (ff_cold_high, ff with bcs passives at 1.26 V and -20 C), and passives against transistors both ways (ss_bcs_hot and ss_bcs_cold with bcs passives on ss transistors at 1.14 V, ff_wcs_hot with wcs passives on ff transistors). The comparator figure is the worst of its 20 mismatch seeds. Every row of the specification that these benches print is met at every crossing.
 
@@ -440,7 +440,9 @@ The sequence bench runs the whole stage with samples alternating between +-0.37 
      - 86
      - 101
 
-The differential disturbance is -2.7% of the input and peaks as the latch clock rises, whatever the previous residue, which points to the comparators' kickback. The output excursion while the loop is open is larger than before, because the new path's flip switch now closes onto its floating CF first, and the charge on the summing-side plates is kept. @TRIM_CHANGE@
+The differential disturbance is -2.7% of the input and peaks as the latch clock rises, whatever the previous residue, which points to the comparators' kickback. The output excursion while the loop is open is larger than before, because the new path's flip switch now closes onto its floating CF first, and the charge on the summing-side plates is kept.
+
+The trim change bench (DR-10) at tt, on the schematic core, steps path A's code from 64 to 0 in the middle of A's amplification and in the middle of its sampling, and compares the residue with runs without the change. The change during amplification moves that residue by 0.046 mV, the change during sampling moves the next residue by 0.001 mV, and the code change itself moves the residue by 4.259 mV at 0.3 V. The 15 mV of the plan is not seen on the schematic core. On the extracted core, a change of path B's code during its sampling, while A amplifies, kicked A's residue by 6.4 mV and left every later residue of A 0.35 mV to 0.38 mV lower (stage bench notes, section 3), which is listed as open.
 
 2.4 Bootstrap stress
 --------------------
@@ -542,32 +544,32 @@ The stage bench (``signoff sim signoff/thurs.toml stage``) gives the following o
    * - Picked codes, A and B
      - 64, 62
      - 63, 62
-     - @SSH_CODES@
+     - 63, 62
      - 63, 61
    * - Gain error after trim (%)
      - 0.013
      - 0.048
-     - @SSH_GAIN@
+     - 0.022
      - 0.023
    * - Residue error (LSB)
      - 0.433
      - 0.436
-     - @SSH_RES@
+     - 0.436
      - 0.555
    * - Memory of the previous residue, A and B (%)
      - 0.075, 0.084
      - 0.057, 0.067
-     - @SSH_MEM@
+     - 0.067, 0.080
      - 0.091, 0.115
    * - Memory of the previous decision, A and B (mV)
      - -0.18, -0.17
      - -0.16, -0.12
-     - @SSH_DMEM@
+     - -0.15, -0.13
      - -0.20, -0.21
    * - Pick against hold (%)
      - 0.023
      - 0.050
-     - @SSH_PH@
+     - 0.034
      - 0.037
 
 At tt the pick and the hold run at the same 1.2 V and 27 C, so their difference tests the fit. At the other corners it also holds the drift of the gain over supply and temperature. The memory of the previous residue is three to six times the plan's 0.02% at every corner. The OTA input short in the gap (DR-19) did not move it, and neither did moving the swap window, and the extracted cross-path couplings of the core from the other path's CF bottom plates, which hold the previous residue at the sampling instant, account for at most 0.011%. It is listed as open.
@@ -633,4 +635,40 @@ Before the summing-node switches were split, the CI sign-off run of the previous
 2.7 CPU time
 ------------
 
-@CPU_SECTION@
+The CI sign-off run of 2026-12-21 (``bash .ci/run`` in a fresh clone of commit 4cf8395) took 43.2 minutes on 8 cores and 277 CPU minutes, against the 30 minutes and 200 CPU minutes of DR-16. The run time of each bench, from its run folders in build/signoff, is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - stage (four corners, eight seeds at tt)
+     - 12
+     - 173.6
+   * - decision
+     - 3
+     - 30.9
+   * - comparator (20 seeds at four corners)
+     - 80
+     - 23.8
+   * - settling
+     - 4
+     - 22.7
+   * - stress
+     - 5
+     - 17.0
+   * - crossings
+     - 1
+     - 9.0
+   * - trim
+     - 4
+     - 4.1
+   * - startup, stability, noise
+     - 12
+     - 1.0
+   * - core sign-off (trim, coupling)
+     - 8
+     - 3.9
+
+The stage dominates. TMAX, the save list, trap integration, the charge tolerance and the continued pick (R3-7) bring a run at tt to 505 s to 529 s where both codes stay at 64, but the extracted core now picks 64 and 62 at tt, and every corner and seed whose codes move runs its hold from reset, at 13 to 18 minutes a run. The seven attempts are recorded in the stage bench notes. The CI time is listed as open.

@@ -22,42 +22,56 @@ The stage runs from 1.14 V to 1.26 V at -20 C to 85 C with a 0.8 Vpp differentia
                                                         dh, dl, pha -->
 ```
 
-Each block is one SPICE subcircuit in `circuit/`. The top, `circuit/thurs_stage.spice`, instantiates the blocks and holds the estimated wire loads of the nets between them. The core thurs_core is drawn by the Magic script `layout/thurs_core.tcl`, and every stage-level bench simulates its extracted netlist.
+Each block is one SPICE subcircuit in `circuit/`. The top, `circuit/thurs_stage.spice`, instantiates the blocks and holds the estimated wire loads of the nets between the schematic blocks. The core thurs_core is drawn by the Magic script `layout/thurs_core.tcl`, and every stage-level bench simulates its extracted netlist.
 
 ## 2. Results
 
-Every figure below is from the schematic: the blocks' SPICE netlists with the kit's devices, estimated wire loads and no extracted layout. Each was printed by `signoff sim` on 2026-12-20 with the bench named in the table, at the corner of its column, without mismatch unless the row says so. The two rows with 8 seeds come from the CI sign-off run of the same date, which repeated every other stage figure exactly.
+The figures below come from the CI sign-off run of 2026-12-21 (`bash .ci/run` in a fresh clone of commit 4cf8395), which printed each row of the specification at each corner. Rows of the stage-level benches (stage, decision, settling) simulate the extracted core with the other blocks as schematic netlists, and the trim rows the extracted core alone; every other row simulates the schematic. Mismatch is simulated only where the row says so.
 
-The table lists the rows of the specification and the main function on transistors.
+| Row | Bench | Netlist | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Gain error after trim (%) | stage | extracted core | at most 0.2 | 0.013 | 0.048 | 0.022 | 0.023 |
+| Residue error, both paths, 16 levels (LSB) | stage | extracted core | 0.5 at tt, 1.0 | 0.433 | 0.436 | 0.436 | 0.555 |
+| Power, 40 MS/s (mW) | stage | extracted core | at most 4 | 1.441 | | | |
+| Gain mismatch after trim, 8 seeds (%) | stage | extracted core | at most 0.1 | 0.070 worst | | | |
+| Offset difference, untrimmed, 8 seeds (mV) | stage | extracted core | at most 0.5 | 0.522 worst (missed) | | | |
+| Comparator threshold shift inside the stage (mV) | decision | extracted core | at most 13 | 7 | 6 | | 6 |
+| Settling error, 0.8 V step, 40 MS/s (mV) | settling | extracted core | at most 0.4 | 0.029 | 0.038 | 0.014 | 0.039 |
+| Settling error, 50 MS/s, stretch (mV) | settling | extracted core | at most 0.4 | 0.027 | 0.256 | 0.370 | 0.077 |
+| Comparator threshold error, 20 seeds (mV) | comparator | schematic | at most 40 | 22.9 | 20.6 | 24.5 | 22.9 |
+| Trim range about code 64 (%) | trim | extracted core | at least 1.5 | 1.861 | 1.862 | 1.862 | 1.859 |
+| Largest trim step (%) | trim | extracted core | at most 0.05 | 0.0355 | 0.0353 | 0.0353 | 0.0358 |
+| Loop phase margin (deg) | stability | schematic | at least 60 | 66.8 | 76.1 | 69.2 | 62.5 |
+| CM loop phase margin (deg) | stability | schematic | at least 45 | 48.8 | 52.8 | 52.6 | 47.1 |
+| Bias start-up (us) | startup | schematic | at most 2 | 0.098 | 0.119 | 0.116 | 0.078 |
+| Smallest bootstrap stress margin (mV) | stress | schematic | at least 0 | 39 | 33 | 28 | 39 |
+| Input noise, estimate from .noise and kT/C (uV rms) | noise | schematic | none | 181.8 | 168.2 | 193.6 | 208.3 |
 
-| Row | Bench | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|
-| Gain error after trim (%) | stage | at most 0.2 | 0.022 | 0.053 | 0.086 | 0.039 |
-| Residue error, both paths, 16 levels (LSB) | stage | 0.5 at tt, 1.0 | 0.499 | 0.237 | 0.310 | 1.059 (missed) |
-| Power, 40 MS/s (mW) | stage | at most 4 | 1.37 | | | |
-| Gain mismatch after trim, 8 seeds (%) | stage | at most 0.1 | 0.2436 worst of 8 seeds (missed) | | | |
-| Offset difference, untrimmed, 8 seeds (mV) | stage | at most 0.5 | 1.04 worst of 8 seeds (missed) | | | |
-| Settling error, 0.8 V step, 40 MS/s (mV) | settling | at most 0.4 | 0.0016 | 0.0026 | 0.0007 | 0.0081 |
-| Settling error, 50 MS/s, stretch (mV) | settling | at most 0.4 | 0.0011 | 0.0225 | 0.0044 | 0.0218 |
-| Comparator threshold error, 20 seeds (mV) | comparator | at most 40 | 22.9 | 20.6 | 24.5 | 22.9 |
-| Trim range about code 64 (%) | trim | at least 1.5 | 1.905 | 1.903 | 1.903 | 1.907 |
-| Largest trim step (%) | trim | at most 0.05 | 0.0341 | 0.0341 | 0.0341 | 0.0341 |
-| Loop phase margin (deg) | stability | at least 60 | 67.5 | 76.7 | 69.9 | 63.1 |
-| CM loop phase margin (deg) | stability | at least 45 | 56.6 | 60.0 | 60.0 | 55.4 |
-| Loop beta fu (MHz) | stability | | 115.8 | 104.0 | 93.4 | 135.2 |
-| Bias start-up (us) | startup | at most 2 | 0.093 | 0.114 | 0.107 | 0.073 |
-| Input noise, estimate from .noise and kT/C (uV rms) | noise | none | 179.7 | 166.3 | 191.8 | 205.7 |
+The drawn core's own sign-off (`signoff/thurs_core.toml`, same run) passes DRC and LVS, with a largest trim step of 0.0353% to 0.0358% on the extracted core over the four corners and a largest coupling of 0.0397 fF from a trim bit net to a summing-side plate, against 0.05 fF. The crossings bench holds the OTA headroom at 52.7 mV (ss devices, bcs resistors, 1.14 V, 85 C) and the gap between the amplify phases at 0.317 ns to 0.355 ns (ff at 1.26 V and -20 C, ss with bcs passives at 1.14 V and 85 C). The bootstrap stress rows are also held at ff, 1.26 V and -20 C, with 40 mV of margin.
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from .noise of the amplifying configuration plus the sampled kT/C. SNDR, SFDR and the model's agreement with the transistors need the real-number model, which is not built yet. Every row that is not met and every part not built yet is listed in `signoff/pending`, which CI prints.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from .noise of the amplifying configuration plus the sampled kT/C. SNDR, SFDR and the model's agreement with the transistors need the real-number model, which is not built yet. Every row that is not met, every plan figure that is missed and every part not built yet is listed in `signoff/pending`, which CI prints.
 
-The stage bench runs one ngspice process per corner and seed. It converts 16 levels on each path at 40 MS/s with trim code 64 at 1.2 V and 27 C, picks each path's code from the fitted gain, and then converts again at the corner's supply and temperature with the picked codes. The residue error is taken against 2 Vin - D VR with the decision that the stage itself made, after the path's mean offset is removed, and is given in 10-bit LSB at the input (0.78 mV).
+The stage bench runs one ngspice process per corner and seed. It converts 8 levels on each path at 40 MS/s with trim code 64 at 1.2 V and 27 C, picks each path's code from the fitted gain, and then converts 16 levels on each path at the corner's supply and temperature with the picked codes. Each path's predecessors take both signs in a varied order, and the fit carries the previous residue and decision as terms of their own, so each path's memory coefficient and DAC step are printed. The residue error is taken against 2 Vin - D VR with the decision that the stage itself made, after the path's offsets are removed, and is given in 10-bit LSB at the input (0.78 mV). A mismatch seed holds the 8-level set.
 
-Measured CPU time of one run on one core: a 190 ns stretch of the stage took 200 s, so one stage run (about 1.4 us in all) takes about 25 CPU minutes, against a target of 8. The comparator bench takes about 9 s a seed, the trim bench about 2.7 minutes, and the other block benches under 2 minutes each.
+The time of each bench in the CI run, from its run folders in `build/signoff` (`python3 -m thurs.runtimes`, printed after the sign-off), is given below. The runs are single-threaded, and their wall time stands for CPU time within the machine's load.
 
+| Bench | Runs | Minutes |
+|---|---|---|
+| stage (4 corners and 8 seeds at tt) | 12 | 173.6 |
+| decision | 3 | 30.9 |
+| comparator (20 seeds at 4 corners) | 80 | 23.8 |
+| settling | 4 | 22.7 |
+| stress | 5 | 17.0 |
+| crossings | 1 | 9.0 |
+| trim | 4 | 4.1 |
+| startup, stability, noise | 12 | 1.0 |
+| core sign-off (trim, coupling) | 8 | 3.9 |
+
+In all the run took 43.2 minutes on 8 cores and 277 CPU minutes by `time`, against a budget of 30 minutes and 200 CPU minutes, which is listed as open. The stage alone takes 174 minutes: a seed or corner whose codes move from 64 runs its hold from reset, at 13 to 18 minutes a run.
 
 ## 3. Use
 
-The sign-off tool `signoff` must be installed; it runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The sign-off tool `signoff` is needed to build and check the design; it runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the stage at typical and print its figures:
 
@@ -73,4 +87,4 @@ make test
 
 The drawn core, thurs_core, is built by `make layout` from its Magic script `layout/thurs_core.tcl` into `build/gds/` (`make test` builds it first), and `signoff/thurs_core.toml` signs it off alone: DRC, LVS, the trim bench on its extracted netlist and the bit-net coupling of DR-13. `make png` draws `doc/thurs_core_layout.png`. Every bench of `signoff/thurs.toml` simulates the core's extracted netlist.
 
-One bench at one corner is `make bench BENCH=stability CORNER=ss_hot`. The tools needed are ngspice, signoff, GNU make, Python 3 with the packages in `requirements.txt`, and the IHP SG13G2 kit under `PDK_ROOT`.
+One bench at one corner is `make bench BENCH=stability CORNER=ss_hot`. `make review` runs the design-review benches (sequence, trim change and the block benches at the four corners) and `make crossings` each block's shortest bench at the crossings of the ranges, recorded in `doc/design_review.rst`. The tools needed are ngspice, Magic, Netgen, KLayout, signoff, GNU make, Python 3 with the packages in `requirements.txt`, and the IHP SG13G2 kit under `PDK_ROOT`.
