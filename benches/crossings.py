@@ -3,7 +3,6 @@
 # crossings.py   block benches at the crossings of the ranges
 # ---------------------------------------------------------------
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from thurs.corners import CROSSINGS, crossing_header  # noqa: E402
-from thurs.ngspice import check_log, read_values  # noqa: E402
+from thurs.ngspice import block_deck, run_batch  # noqa: E402
 from thurs.residue import MeasurementError  # noqa: E402
 
 # ---------------------------------------------------------------
@@ -28,30 +27,13 @@ BENCHES = (
 WORST = {"headroom_min_mv": min, "gap_min_ns": min, "gap_max_ns": max}
 
 
-def deck_for(bench, header, folder):
-    body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    lines = [body[0],
-             f".include {header}",
-             f".include {os.environ['SIGNOFF_NETLIST']}"]
-    lines += [line.replace("$ROOT", str(ROOT)) for line in body[1:]]
-    deck = folder / f"{bench}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
-
-
 def run_case(bench, names, crossing, base_header):
     folder = Path(os.environ["SIGNOFF_DIR"]) / f"{bench}_{crossing.name}"
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(crossing_header(base_header, crossing))
-    deck = deck_for(bench, header, folder)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (folder / "run.log").write_text(text)
-    if result.returncode != 0:
-        raise MeasurementError(f"{bench} at {crossing.name}: ngspice exited with {result.returncode}")
-    check_log(text)
-    return read_values(text, names)
+    deck = block_deck(ROOT / "benches" / f"{bench}.sp", header, os.environ["SIGNOFF_NETLIST"], ROOT, folder)
+    return run_batch(deck, names)
 
 
 def main():

@@ -4,7 +4,6 @@
 # ---------------------------------------------------------------
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from stage import PERIOD_NS, WARMUP_EDGES, WARMUP_LEVEL, edge_ns, stage_deck  # noqa: E402
 from thurs.decision import (BracketSearch, largest_magnitude, latch_high,  # noqa: E402
                             threshold_shifts, window_extreme)
-from thurs.ngspice import Session, check_log, read_values  # noqa: E402
+from thurs.ngspice import Session, block_deck, check_log, read_values, run_batch  # noqa: E402
 from thurs.residue import MeasurementError  # noqa: E402
 
 # ---------------------------------------------------------------
@@ -75,18 +74,9 @@ def stop_ns(edge):
 def static_thresholds(folder):
     """Both thresholds with a clean static input at this corner, in V."""
     folder.mkdir(parents=True, exist_ok=True)
-    body = (ROOT / "benches" / "comparator.sp").read_text().splitlines()
-    lines = [body[0],
-             f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}"] + body[1:]
-    (folder / "comparator.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "comparator.sp"], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (folder / "run.log").write_text(text)
-    if result.returncode != 0:
-        raise MeasurementError(f"comparator deck: ngspice exited with {result.returncode}")
-    check_log(text)
-    values = read_values(text, ["threshold_high_mv", "threshold_low_mv"])
+    deck = block_deck(ROOT / "benches" / "comparator.sp", os.environ["SIGNOFF_HEADER"],
+                      os.environ["SIGNOFF_NETLIST"], ROOT, folder)
+    values = run_batch(deck, ["threshold_high_mv", "threshold_low_mv"])
     return {"high": 1e-3 * values["threshold_high_mv"], "low": 1e-3 * values["threshold_low_mv"]}
 
 

@@ -47,3 +47,26 @@ def test_figure_named_error_is_not_a_fault():
     check_log("threshold_error_mv = 2.44\nerror_50_mv = 0.0011\n")
     with pytest.raises(MeasurementError):
         check_log("threshold_error_mv = 2.44\nError: no such vector vres\n")
+
+
+def test_block_deck_includes_header_and_netlist_after_title(tmp_path):
+    from thurs.ngspice import block_deck
+    bench = tmp_path / "bench.sp"
+    bench.write_text("title line\n.include $ROOT/circuit/x.spice\n.end\n")
+    deck = block_deck(bench, "/h/header.spice", "/n/cells.spice", "/root", tmp_path / ".." / tmp_path.name)
+    assert deck.read_text().splitlines() == [
+        "title line", ".include /h/header.spice", ".include /n/cells.spice",
+        ".include /root/circuit/x.spice", ".end"]
+
+
+def test_batch_run_reads_figures_and_fails_on_error(tmp_path):
+    from thurs.ngspice import run_batch
+    deck = tmp_path / "good.sp"
+    deck.write_text("good\nv1 a 0 2\nr1 a 0 1k\n.control\nop\nlet gain = v(a) * 2\n"
+                    "echo \"gain_v = $&gain\"\n.endc\n.end\n")
+    assert run_batch(deck, ["gain_v"]) == {"gain_v": 4.0}
+    assert (tmp_path / "run.log").exists()
+    bad = tmp_path / "bad.sp"
+    bad.write_text("bad\nv1 a 0 2\nr1 a 0 1k\n.control\nop\necho \"gain_v = $&nothing\"\n.endc\n.end\n")
+    with pytest.raises(MeasurementError):
+        run_batch(bad, ["gain_v"])

@@ -4,6 +4,7 @@
 import math
 import re
 import subprocess
+from pathlib import Path
 
 from .residue import MeasurementError
 
@@ -34,6 +35,28 @@ def check_log(text):
             continue
         if FATAL.search(line) and "warning" not in line.lower():
             raise MeasurementError(f"ngspice reported: {line.strip()}")
+
+
+def block_deck(bench_path, header, netlist, root, folder):
+    """A plain block deck with the sign-off's header and netlist included after its title."""
+    body = Path(bench_path).read_text().splitlines()
+    lines = [body[0], f".include {header}", f".include {netlist}"]
+    lines += [line.replace("$ROOT", str(root)) for line in body[1:]]
+    deck = Path(folder) / Path(bench_path).name
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def run_batch(deck, names):
+    """Run a deck in batch mode beside it, keep its log, and read the named figures."""
+    deck = Path(deck)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (deck.parent / "run.log").write_text(text)
+    if result.returncode != 0:
+        raise MeasurementError(f"{deck.name}: ngspice exited with {result.returncode}")
+    check_log(text)
+    return read_values(text, names)
 
 
 class Session:
