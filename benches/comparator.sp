@@ -49,7 +49,8 @@ save v(qh) v(ql) v(lat) v(avdd)
 
 * bisection
 * Both windows span 100 mV either side of the ideal threshold, and ten halvings
-* leave 0.2 mV.
+* leave 0.2 mV. TMAX 0.5 ns (default 0.1 ns) takes a third off the run. Over
+* the 20 seeds at tt it moved no threshold and the decision time by under 3 ps.
 let hlo = 0.0
 let hhi = 0.2
 let llo = -0.2
@@ -64,7 +65,7 @@ while step < 10
   alterparam levl_pre = $&lmid
   alterparam levl = $&lmid
   reset
-  tran 100p 58n
+  tran 100p 58n 0 0.5n
   meas tran sup find v(avdd) at=1n
   meas tran qhv find v(qh) at=58n
   meas tran qlv find v(ql) at=58n
@@ -95,7 +96,7 @@ alterparam levh = $&hod
 alterparam levl_pre = $&lpre
 alterparam levl = $&lod
 reset
-tran 100p 58n
+tran 100p 58n 0 0.5n
 meas tran sup find v(avdd) at=1n
 let half = sup / 2
 meas tran qhpre find v(qh) at=54n

@@ -33,8 +33,10 @@ vclk clk_s 0 pwl(
 + 137.5n 0  137.55n {vdd}  150n {vdd}  150.05n 0  162.5n 0  162.55n {vdd}  175n {vdd}  175.05n 0
 + 187.5n 0  187.55n {vdd}  200n {vdd}  200.05n 0  287.5n 0  287.55n {vdd}  300n {vdd}  300.05n 0 )
 
-.option method=gear reltol=1e-4
-.tran 20p 288.5n 0 0.5n uic
+* Trap with the stage bench's tolerances takes about half the CPU time of
+* gear with TMAX 0.5 ns, and moved both errors by under 1 uV at tt.
+.option method=trap reltol=1e-4 chgtol=3e-14 abstol=1e-10 vntol=1e-5
+.tran 20p 288.5n 0 1n uic
 .save v(voutp) v(voutn)
 
 .control
