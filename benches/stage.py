@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from thurs.ngspice import Session, check_log, read_values  # noqa: E402
 from thurs.residue import (MeasurementError, Sample, decision_from_bits, fit_paths,  # noqa: E402
-                           pair_figures, pick_code, pick_hold_differences, stage_figures)
+                           pair_figures, pick_code, pick_hold_differences, stage_figures,
+                           trim_change, trimmed_fit)
 
 # ---------------------------------------------------------------
 # Timing and levels
@@ -28,16 +29,14 @@ PICK_TEMP      = 27.0
 TRIM_MIDDLE    = 64
 TRIM_STEP_PCT  = 0.0315
 
-# Path A amplifies after even edges. Each list holds 16 levels with all three
-# decisions, and its first eight are a set of their own for the pick and for
-# mismatch seeds. The order makes each sample's predecessor, the other path's
-# residue, take both signs and nearly independent of its own level and decision,
-# so that memory cannot pass for gain or offset.
-LEVELS_A = [0.16, -0.04, -0.15, 0.34, -0.36, 0.05, 0.27, -0.24,
-            -0.31, 0.22, -0.2, 0.37, -0.135, 0.0, 0.065, 0.135]
-LEVELS_B = [-0.06, -0.35, -0.27, 0.14, 0.23, 0.03, 0.33, -0.17,
-            -0.14, 0.18, -0.02, -0.22, -0.375, 0.36, 0.06, 0.29]
-SHORT_PER_PATH = 8
+# Path A amplifies after even edges. Each list holds 8 levels with every
+# decision at least twice. The order makes each sample's predecessor, the other
+# path's residue, take both signs and nearly independent of its own level and
+# decision, so that memory cannot pass for gain or offset. A mismatch seed's
+# hold repeats the first four levels of each path.
+LEVELS_A = [0.16, -0.04, -0.15, 0.34, -0.36, 0.05, 0.27, -0.24]
+LEVELS_B = [-0.06, -0.35, -0.27, 0.14, 0.23, 0.03, 0.33, -0.17]
+SEED_HOLD_PER_PATH = 4
 
 # Only what the measures read
 SAVED = ("save v(voutp) v(voutn) v(dh) v(dl) v(pha) v(avdd) v(dvdd) v(vrefp_s) v(vrefn_s) v(vcm_s)"
@@ -49,10 +48,6 @@ SAVED = ("save v(voutp) v(voutn) v(dh) v(dl) v(pha) v(avdd) v(dvdd) v(vrefp_s) v
 # abstol 0.1 nA and vntol 10 uV save about 3% of the iterations and moved no
 # residue by more than 0.1 uV.
 METHOD = ".option method=trap chgtol=3e-14 abstol=1e-10 vntol=1e-5"
-
-# Where the pick's run may go on into the hold, it pauses 5 ns into the phase
-# after the last pick sample, clear of the clock edge's activity.
-PAUSE_NS = 5.0
 
 
 def sample_plan(per_path):
@@ -126,7 +121,7 @@ def transient(plan):
     return f"tran 20p {edge_ns(plan[-1][0] + 1) + 0.1:.3f}n 0 1n uic"
 
 
-def measure_commands(plan, tag, power_plan=None):
+def measure_commands(plan, tag):
     commands = ["let vres = v(voutp) - v(voutn)",
                 "let pwr = -(v(avdd)*i(vavdd) + v(dvdd)*i(vdvdd) + v(vrefp_s)*i(vrefp_src)"
                 " + v(vrefn_s)*i(vrefn_src) + v(vcm_s)*i(vcm_src))"]
@@ -139,7 +134,7 @@ def measure_commands(plan, tag, power_plan=None):
             name = f"{tag}{quantity}{edge}"
             commands.append(f"meas tran {name} find {node} at={time:.4f}n")
             names.append(name)
-    judged = [step for step in (power_plan or plan) if step[3]]
+    judged = [step for step in plan if step[3]]
     first, last = edge_ns(judged[0][0]), edge_ns(judged[-1][0] + 1)
     commands.append(f"meas tran {tag}power avg pwr from={first:.4f}n to={last:.4f}n")
     names.append(f"{tag}power")
@@ -180,39 +175,6 @@ def simulate(session, plan, tag, codes, supply, temperature):
     return samples_from(values, plan, tag, supply), values
 
 
-def pause_ns(plan):
-    return edge_ns(plan[-1][0] + 1) + PAUSE_NS
-
-
-def can_continue(pick_plan, hold_plan):
-    """A hold whose plan starts with the pick's own edges and levels."""
-    head = [step[:3] for step in hold_plan[:len(pick_plan)]]
-    return len(hold_plan) >= len(pick_plan) and head == [step[:3] for step in pick_plan]
-
-
-def simulate_pick(session, pick_plan, hold_plan):
-    """The pick at the middle codes. Its transient is laid out to the hold's
-    length and pauses after the last pick sample, so that it can go on."""
-    commands, names = measure_commands(pick_plan, "p")
-    text = session.command(start_commands((TRIM_MIDDLE, TRIM_MIDDLE), PICK_VDD, PICK_TEMP)
-                           + [f"stop when time > {pause_ns(pick_plan):.4f}n", transient(hold_plan)]
-                           + commands)
-    check_log(text)
-    values = read_values(text, names)
-    return samples_from(values, pick_plan, "p", PICK_VDD), values
-
-
-def continue_pick(session, pick_plan, hold_plan, values):
-    """Hold samples from the paused pick run, for codes and conditions equal to the pick's."""
-    if len(hold_plan) == len(pick_plan):
-        return samples_from(values, hold_plan, "p", PICK_VDD), values
-    commands, names = measure_commands(hold_plan[len(pick_plan):], "p", hold_plan)
-    text = session.command(["delete all", "resume"] + commands)
-    check_log(text)
-    values = {**values, **read_values(text, names)}
-    return samples_from(values, hold_plan, "p", PICK_VDD), values
-
-
 def print_fits(fits, tag):
     for path in ("a", "b"):
         fit = fits[path]
@@ -229,43 +191,59 @@ def same_conditions(supply, temperature):
     return abs(supply - PICK_VDD) < 1e-6 and abs(temperature - PICK_TEMP) < 1e-6
 
 
+def path_samples(samples, path):
+    return [sample for sample in samples if sample.path == path]
+
+
 def run(folder, corner_vdd, corner_temp, seeded):
-    # A mismatch seed is judged on the path comparison only, at tt, so it holds
-    # the short level set too.
-    pick_plan = sample_plan(SHORT_PER_PATH)
-    hold_plan = pick_plan if seeded else sample_plan(len(LEVELS_A))
-    if not can_continue(pick_plan, hold_plan):
-        raise MeasurementError("the hold's plan does not start with the pick's")
-    deck = write_deck(folder, hold_plan)
+    plan = sample_plan(len(LEVELS_A))
+    seed_plan = sample_plan(SEED_HOLD_PER_PATH)
+    middle = (TRIM_MIDDLE, TRIM_MIDDLE)
+    deck = write_deck(folder, plan)
     session = Session(deck, folder / "stage_ngspice.log")
     try:
         session.command(["set num_threads=1", SAVED])
-        pick, pick_values = simulate_pick(session, pick_plan, hold_plan)
+        pick, pick_values = simulate(session, plan, "p", middle, PICK_VDD, PICK_TEMP)
         pick_fits = fit_paths(pick)
         codes = tuple(pick_code(pick_fits[path], TRIM_STEP_PCT) for path in ("a", "b"))
         print_fits(pick_fits, "pick_")
         print(f"trim_code_a = {codes[0]}")
         print(f"trim_code_b = {codes[1]}")
-        # A hold from reset at the pick's own codes, supply and temperature
-        # repeats the pick's run exactly, so that run goes on instead.
-        if codes == (TRIM_MIDDLE, TRIM_MIDDLE) and same_conditions(corner_vdd, corner_temp):
-            hold, values = continue_pick(session, pick_plan, hold_plan, pick_values)
-            power = values["ppower"]
+
+        # A run from reset at the pick's codes and conditions repeats the pick
+        unchanged = codes == middle and same_conditions(corner_vdd, corner_temp)
+        if seeded:
+            hold = pick if unchanged else simulate(session, seed_plan, "h", codes, corner_vdd, corner_temp)[0]
+        elif unchanged:
+            hold, power = pick, pick_values["ppower"]
         else:
-            hold, values = simulate(session, hold_plan, "h", codes, corner_vdd, corner_temp)
+            hold, values = simulate(session, plan, "h", codes, corner_vdd, corner_temp)
             power = values["hpower"]
     finally:
         status = session.close()
     if status != 0:
         raise MeasurementError(f"ngspice exited with {status}")
 
+    # A seed is judged on the paths against each other only. Its hold repeats
+    # the pick's first levels, and the gain each path moved by is added to the
+    # pick's. The offset difference is the untrimmed one, at the middle codes.
     if seeded:
-        fits = fit_paths(hold)
-        figures = pair_figures(fits)
+        fits = {}
+        for path in ("a", "b"):
+            change = trim_change(path_samples(pick, path), path_samples(hold, path)[:SEED_HOLD_PER_PATH],
+                                 pick_fits[path])
+            fits[path] = trimmed_fit(pick_fits[path], change)
+            print(f"gain_error_{path}_pct = {fits[path].gain_error_pct:.4f}")
+            print(f"trim_gain_change_{path}_pct = {50.0 * change.gain:.4f}")
+            print(f"trim_offset_change_{path}_mv = {1e3 * change.offset_v:.4f}")
+            print(f"trim_misfit_{path}_mv = {1e3 * change.worst_misfit_v:.4f}")
+        figures = {"gain_mismatch_pct": pair_figures(fits)["gain_mismatch_pct"],
+                   "offset_difference_mv": pair_figures(pick_fits)["offset_difference_mv"]}
     else:
         figures, fits = stage_figures(hold)
         figures["power_mw"] = 1e3 * power
-    print_fits(fits, "")
+        print_fits(fits, "")
+
     # Only where the corner is the pick's own 1.2 V and 27 C does this test the fit;
     # elsewhere it holds the drift over supply and temperature too.
     differences = pick_hold_differences(pick_fits, fits, codes, TRIM_STEP_PCT, TRIM_MIDDLE)

@@ -34,8 +34,8 @@ def fake_values(plan, tag="h", supply=1.2, swap_path_at=None):
     return values
 
 
-@pytest.mark.parametrize("per_path", [stage.SHORT_PER_PATH, len(stage.LEVELS_A)])
-def test_predecessors_are_independent_of_own_level(per_path):
+def test_predecessors_are_independent_of_own_level():
+    per_path = len(stage.LEVELS_A)
     plan = stage.sample_plan(per_path)
     samples = stage.samples_from(fake_values(plan), plan, "h", 1.2)
     for path in ("a", "b"):
@@ -50,8 +50,8 @@ def test_predecessors_are_independent_of_own_level(per_path):
         assert np.sum(previous < -0.05) >= per_path // 4
 
 
-@pytest.mark.parametrize("per_path", [stage.SHORT_PER_PATH, len(stage.LEVELS_A)])
-def test_every_decision_appears_twice_per_path(per_path):
+def test_every_decision_appears_twice_per_path():
+    per_path = len(stage.LEVELS_A)
     plan = stage.sample_plan(per_path)
     for path in ("a", "b"):
         decisions = [decision(level) for _, p, level, judged in plan if judged and p == path]
@@ -66,9 +66,8 @@ def test_levels_keep_clear_of_thresholds_and_full_scale():
         assert abs(level) <= 0.375
 
 
-@pytest.mark.parametrize("per_path", [stage.SHORT_PER_PATH, len(stage.LEVELS_A)])
-def test_plan_determines_the_fit(per_path):
-    plan = stage.sample_plan(per_path)
+def test_plan_determines_the_fit():
+    plan = stage.sample_plan(len(stage.LEVELS_A))
     samples = stage.samples_from(fake_values(plan), plan, "h", 1.2)
     for path in ("a", "b"):
         group = [s for s in samples if s.path == path]
@@ -81,9 +80,9 @@ def test_plan_determines_the_fit(per_path):
 
 
 def test_samples_carry_the_previous_residue():
-    plan = stage.sample_plan(stage.SHORT_PER_PATH)
+    plan = stage.sample_plan(len(stage.LEVELS_A))
     samples = stage.samples_from(fake_values(plan), plan, "h", 1.2)
-    assert len(samples) == 2 * stage.SHORT_PER_PATH
+    assert len(samples) == 2 * len(stage.LEVELS_A)
     assert samples[0].previous == pytest.approx(ideal_residue(stage.WARMUP_LEVEL))
     assert samples[1].previous == pytest.approx(ideal_residue(stage.LEVELS_A[0]))
     assert samples[2].previous == pytest.approx(ideal_residue(stage.LEVELS_B[0]))
@@ -92,13 +91,13 @@ def test_samples_carry_the_previous_residue():
 
 
 def test_path_label_must_match_pha():
-    plan = stage.sample_plan(stage.SHORT_PER_PATH)
+    plan = stage.sample_plan(len(stage.LEVELS_A))
     with pytest.raises(MeasurementError):
         stage.samples_from(fake_values(plan, swap_path_at=5), plan, "h", 1.2)
 
 
 def test_missing_measure_fails():
-    plan = stage.sample_plan(stage.SHORT_PER_PATH)
+    plan = stage.sample_plan(len(stage.LEVELS_A))
     values = fake_values(plan)
     del values["hres6"]
     with pytest.raises(KeyError):
@@ -153,50 +152,6 @@ class FakeSession:
         return 0
 
 
-def test_pick_pauses_after_its_last_sample_inside_the_hold_run():
-    pick, hold = stage.sample_plan(stage.SHORT_PER_PATH), stage.sample_plan(len(stage.LEVELS_A))
-    assert stage.can_continue(pick, hold)
-    fake = FakeSession()
-    samples, _ = stage.simulate_pick(fake, pick, hold)
-    assert len(samples) == 16
-    sent = fake.sent[0]
-    # 5 ns after edge 18, which ends B's last pick sample; the transient runs to the hold's end
-    assert "stop when time > 492.5000n" in sent
-    assert sent.index("stop when time > 492.5000n") < sent.index(stage.transient(hold))
-    assert "delete all" in sent[:sent.index("stop when time > 492.5000n")]
-    assert not any(line.startswith("meas tran pres18 ") for line in sent)
-
-
-def test_plans_that_differ_cannot_continue():
-    pick, hold = stage.sample_plan(stage.SHORT_PER_PATH), stage.sample_plan(len(stage.LEVELS_A))
-    assert not stage.can_continue(hold, pick)
-    changed = list(hold)
-    changed[5] = (5, changed[5][1], 0.11, True)
-    assert not stage.can_continue(pick, changed)
-
-
-def test_continued_hold_reads_the_rest_and_power_over_the_whole_hold():
-    pick, hold = stage.sample_plan(stage.SHORT_PER_PATH), stage.sample_plan(len(stage.LEVELS_A))
-    fake = FakeSession(gain_error_pct=0.01)
-    _, values = stage.simulate_pick(fake, pick, hold)
-    samples, values = stage.continue_pick(fake, pick, hold, values)
-    assert len(samples) == 32
-    sent = fake.sent[1]
-    assert sent[:2] == ["delete all", "resume"]
-    assert not any(line.startswith("meas tran pres17 ") for line in sent)
-    assert any(line.startswith("meas tran pres33 ") for line in sent)
-    assert f"meas tran ppower avg pwr from={stage.edge_ns(2):.4f}n to={stage.edge_ns(34):.4f}n" in sent
-    assert values["ppower"] == pytest.approx(1.5e-3)
-
-
-def test_continued_hold_missing_measure_fails():
-    pick, hold = stage.sample_plan(stage.SHORT_PER_PATH), stage.sample_plan(len(stage.LEVELS_A))
-    fake = FakeSession(drop="pres30")
-    _, values = stage.simulate_pick(fake, pick, hold)
-    with pytest.raises(MeasurementError):
-        stage.continue_pick(fake, pick, hold, values)
-
-
 def run_with(monkeypatch, tmp_path, gain_error_pct, supply=1.2, temperature=27.0, seeded=False):
     fakes = []
 
@@ -211,35 +166,57 @@ def run_with(monkeypatch, tmp_path, gain_error_pct, supply=1.2, temperature=27.0
     return [line for command in fakes[0].sent for line in command]
 
 
-def test_hold_goes_on_from_the_pick_at_its_own_codes_and_conditions(monkeypatch, tmp_path, capsys):
+def tran_count(sent):
+    return sum(line.startswith("tran ") for line in sent)
+
+
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_pick_at_its_own_codes_and_conditions_is_the_hold(monkeypatch, tmp_path, capsys):
     sent = run_with(monkeypatch, tmp_path, 0.0)
-    assert "resume" in sent
-    assert sum(line.startswith("tran ") for line in sent) == 1
-    assert "trim_code_a = 64" in capsys.readouterr().out
-    assert len((tmp_path / "samples.txt").read_text().splitlines()) == 48
+    assert tran_count(sent) == 1
+    figures = printed(capsys)
+    assert figures["trim_code_a"] == "64"
+    assert float(figures["power_mw"]) == pytest.approx(1.5)
+    assert len((tmp_path / "samples.txt").read_text().splitlines()) == 32
 
 
 @pytest.mark.parametrize("gain_error_pct,supply,temperature", [(0.063, 1.2, 27.0), (0.0, 1.14, -20.0)])
 def test_hold_starts_from_reset_otherwise(monkeypatch, tmp_path, gain_error_pct, supply, temperature):
     sent = run_with(monkeypatch, tmp_path, gain_error_pct, supply, temperature)
-    assert "resume" not in sent
-    assert sum(line.startswith("tran ") for line in sent) == 2
+    assert tran_count(sent) == 2
     second = sent[[i for i, line in enumerate(sent) if line.startswith("tran ")][0] + 1:]
-    # the paused pick's stop must not stop the hold
-    assert second.index("delete all") < [i for i, line in enumerate(second) if line.startswith("tran ")][0]
+    assert "reset" in second
     assert f"alterparam vdd={supply}" in second
+    assert stage.transient(stage.sample_plan(len(stage.LEVELS_A))) in second
     if gain_error_pct:
         assert "alterparam ta1=1" in second
 
 
 def test_seed_at_the_middle_codes_reuses_the_pick(monkeypatch, tmp_path, capsys):
     sent = run_with(monkeypatch, tmp_path, 0.0, seeded=True)
-    assert "resume" not in sent
-    assert sum(line.startswith("tran ") for line in sent) == 1
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["gain_mismatch_pct"]) == pytest.approx(0, abs=1e-9)
-    assert "power_mw" not in printed
-    assert len((tmp_path / "samples.txt").read_text().splitlines()) == 32
+    assert tran_count(sent) == 1
+    figures = printed(capsys)
+    assert float(figures["gain_mismatch_pct"]) == pytest.approx(0, abs=1e-9)
+    assert float(figures["trim_gain_change_a_pct"]) == pytest.approx(0, abs=1e-9)
+    assert "power_mw" not in figures
+
+
+def test_seed_hold_repeats_the_first_levels_at_the_picked_codes(monkeypatch, tmp_path, capsys):
+    sent = run_with(monkeypatch, tmp_path, 0.063, seeded=True)
+    assert tran_count(sent) == 2
+    second = sent[[i for i, line in enumerate(sent) if line.startswith("tran ")][0] + 1:]
+    assert stage.transient(stage.sample_plan(stage.SEED_HOLD_PER_PATH)) in second
+    assert "alterparam ta1=1" in second
+    figures = printed(capsys)
+    # the fake stage ignores the codes, so the hold finds no change and the pick's
+    # predicted change of two steps comes back as the pick-hold difference
+    assert figures["trim_code_a"] == "66"
+    assert float(figures["trim_gain_change_a_pct"]) == pytest.approx(0, abs=1e-9)
+    assert float(figures["pick_hold_difference_a_pct"]) == pytest.approx(2 * stage.TRIM_STEP_PCT, abs=1e-4)
+    assert len((tmp_path / "samples.txt").read_text().splitlines()) == 16 + 8
 
 
 def test_transient_covers_every_read_and_the_power_window():
@@ -250,5 +227,5 @@ def test_transient_covers_every_read_and_the_power_window():
     commands, _ = stage.measure_commands(hold, "h")
     times = [float(line.split("at=")[1][:-1]) for line in commands if " at=" in line]
     power_end = float(commands[-1].split("to=")[1][:-1])
-    assert power_end == pytest.approx(stage.edge_ns(34))
+    assert power_end == pytest.approx(stage.edge_ns(18))
     assert max(times) < power_end < stop <= power_end + 0.1 + 1e-9
