@@ -197,50 +197,38 @@ set AY [expr {$top + 2.0}]
 set unit [magic::gencell_makecell sg13g2::cap_cmim w 2 l 2]
 proc ux {c} { return [expr {$::AX + $c * $::P + 1.6}] }
 proc uy {r} { return [expr {$::AY + $r * $::P + 1.6}] }
-# Path A's arrays fill the top half and path B's the bottom half, with a row of
-# dummies on vcm between them. Interleaved half-columns of both paths coupled
-# each bridge node to the other path's by up to 48 fF, and the other path's
-# bridge reset then moved the amplifying path's residue by about 0.08% of the
-# previous residue. The trim is picked for each path, so the arrays need no
-# common centroid across the paths.
-array set HALFPAT {top {ap an an ap} bot {bp bn bn bp}}
-array set HALFOF {ap top an top bp bot bn bot}
-# half-columns of each array: top (rows 10-17) and bottom (rows 1-8)
+set TOPPAT {ap bp an bn bn an bp ap}
+array set SWAP {ap bp bp ap an bn bn an}
+# half-columns of each array: top (rows 9-16) and bottom (rows 1-8)
 for {set k 0} {$k < 32} {incr k} {
-    foreach half {top bot} {
-        set X [lindex $HALFPAT($half) [expr {$k % 4}]]
-        set HALF($k,$half) $X
-        lappend OWN($X) $k
-    }
+    set X [lindex $TOPPAT [expr {$k % 8}]]
+    set HALF($k,top) $X
+    set HALF($k,bot) $SWAP($X)
+    lappend OWN($X,top) $k
+    lappend OWN($SWAP($X),bot) $k
 }
 # bits by pairs of half-columns mirrored about the centre, outermost pair first
 proc pairs {ks} {
     set ks [lsort -integer $ks]
-    return [lmap i {0 1 2 3 4 5 6 7} { list [lindex $ks $i] [lindex $ks end-$i] }]
+    return [lmap i {0 1 2 3} { list [lindex $ks $i] [lindex $ks end-$i] }]
 }
 foreach X $A {
-    set half $HALFOF($X)
-    lassign [pairs $OWN($X)] p0 p1 p2 p3 p4 p5 p6 p7
-    foreach k [concat $p0 $p2 $p5 $p7] { set BIT($k,$half) 6 }
-    foreach k [concat $p1 $p6] { set BIT($k,$half) 5 }
-    foreach k $p3 { set BIT($k,$half) 4 }
-    # the two paths' mixed half-columns stand in different columns
-    lassign [expr {$half eq "top" ? [lreverse $p4] : $p4}] mixed bit3
-    set BIT($bit3,$half) 3
-    set BIT($mixed,$half) mixed
+    lassign [pairs $OWN($X,top)] t0 t1 t2 t3
+    lassign [pairs $OWN($X,bot)] b0 b1 b2 b3
+    foreach k [concat $t0 $t3] { set BIT($k,top) 6 }
+    foreach k [concat $b1 $b2] { set BIT($k,bot) 6 }
+    foreach k $t1 { set BIT($k,top) 5 }
+    foreach k $b0 { set BIT($k,bot) 5 }
+    foreach k $t2 { set BIT($k,top) 4 }
+    set BIT([lindex $b3 0],bot) 3
+    set BIT([lindex $b3 1],bot) mixed
 }
 # the mixed half-column, from the outer dummy row inwards; s is the spare, a dummy
 set MIXED {s 2 1 2 0 2 1 2}
-# via offsets of each slot's unit net under a column; the other half's net keeps its own
-array set OFFSET {top,6 -1.05 top,0 1.05 top,1 0.35 top,2 -1.05 bot,6 -0.35 bot,0 1.05 bot,1 0.35 bot,2 -0.35}
-array set HALFROWS {top {17 16 15 14 13 12 11 10} bot {1 2 3 4 5 6 7 8}}
-array set RING {top 18 bot 0}
-# rows of the bridge-node bars, inside each array's own half
-array set BAR {ap 11 an 15 bp 2 bn 4}
 
 # units, with the bottom plate taken down to a Metal3 track under the column
 set NC 34
-set NR 19
+set NR 18
 set ylow [expr {$AY - 1.0}]
 rect metal4 [expr {$AX-0.3}] [expr {$AY-0.3}] [expr {$AX+$NC*$P-0.3}] [expr {$AY+$NR*$P-0.3}]  ;# vcm shield
 for {set c 0} {$c < $NC} {incr c} {
@@ -256,26 +244,30 @@ set SPARES {}
 for {set k 0} {$k < 32} {incr k} {
     set c [expr {$k + 1}]
     set xc [ux $c]
-    foreach half {top bot} {
+    foreach half {top bot} rows {{9 16} {1 8}} {
+        lassign $rows r0 r1
         set X $HALF($k,$half)
         set bit $BIT($k,$half)
         if {$bit eq "mixed"} { set slots $MIXED } else { set slots [lrepeat 8 $bit] }
-        set used {}
-        foreach slot $slots r $HALFROWS($half) {
-            if {$slot eq "s"} { lappend SPARES $c $r $RING($half); continue }
-            set key $half,[expr {$bit eq "mixed" ? $slot : 6}]
-            set x [expr {$xc + $OFFSET($key)}]
+        set rtop -1
+        foreach slot $slots r [expr {$half eq "top" ? {16 15 14 13 12 11 10 9} : {1 2 3 4 5 6 7 8}}] {
+            if {$slot eq "s"} { lappend SPARES $c $r; continue }
+            set off [expr {$half eq "top" ? -1.05 : ($slot == 0 ? 1.05 : ($slot == 1 ? 0.35 : -0.35))}]
+            if {$bit ne "mixed"} { set off [expr {$half eq "top" ? -1.05 : -0.35}] }
+            set x [expr {$xc + $off}]
             unit_via $x [uy $r] u$slot$X
             if {![info exists TOPU($x)] || [uy $r] > $TOPU($x)} { set TOPU($x) [uy $r]; set TNET($x) u$slot$X }
-            lappend used $r
+            if {$r > $rtop} { set rtop $r }
         }
         # top plates of the half-column joined by a TopMetal1 strip
-        set ra [tcl::mathfunc::min {*}$used]
-        set rb [tcl::mathfunc::max {*}$used]
+        set ra [expr {$half eq "top" ? 9 : ($bit eq "mixed" ? 2 : 1)}]
+        set rb [expr {$half eq "top" ? 16 : 8}]
         rect metal6 [expr {$xc-0.82}] [uy $ra] [expr {$xc+0.82}] [uy $rb]
         # and lifted to the bar of its array on TopMetal2
-        via via6 $xc [uy $BAR($X)]
-        lappend BARX($X) $xc
+        set a [lsearch $A $X]
+        set rbar [expr {$half eq "top" ? 10 + 2 * $a : 2 + 2 * $a}]
+        via via6 $xc [uy $rbar]
+        lappend BARX($X,$half) $xc
     }
 }
 # Metal3 tracks under the columns, down to Metal4 drops into channel U
@@ -298,9 +290,7 @@ join_units 0 0 [expr {$NC-1}] 0
 join_units 0 [expr {$NR-1}] [expr {$NC-1}] [expr {$NR-1}]
 join_units 0 0 0 [expr {$NR-1}]
 join_units [expr {$NC-1}] 0 [expr {$NC-1}] [expr {$NR-1}]
-foreach {c r ring} $SPARES { join_units $c [expr {min($r, $ring)}] $c [expr {max($r, $ring)}] }
-# the row between the paths' arrays
-join_units 0 9 [expr {$NC-1}] 9
+foreach {c r} $SPARES { join_units $c 0 $c $r }
 # TopMetal1 of the ring down to its Metal5, and Metal5 to the shield
 set xd [expr {([ux 0] + [ux 1]) / 2.0}]
 via via5 $xd [uy 0]
@@ -316,12 +306,14 @@ set LANE0 [expr {$XB + 6.447 + 3.0}]
 foreach X $A {
     set a [lsearch $A $X]
     set xv [expr {$XV + 0.82 + $a * 3.6}]
-    set xs [lsort -real $BARX($X)]
-    rect metal7 [expr {[lindex $xs 0]-1.0}] [expr {[uy $BAR($X)]-1.0}] [expr {$xv+1.0}] [expr {[uy $BAR($X)]+1.0}]
-    via via6 $xv [uy $BAR($X)]
+    foreach half {top bot} rbar [list [expr {10 + 2 * $a}] [expr {2 + 2 * $a}]] {
+        set xs [lsort -real $BARX($X,$half)]
+        rect metal7 [expr {[lindex $xs 0]-1.0}] [expr {[uy $rbar]-1.0}] [expr {$xv+1.0}] [expr {[uy $rbar]+1.0}]
+        via via6 $xv [uy $rbar]
+    }
+    rect metal6 [expr {$xv-0.82}] [uy [expr {2 + 2 * $a}]] [expr {$xv+0.82}] [uy [expr {10 + 2 * $a}]]
     # bridge capacitor: bottom plate is the bridge node, top plate is CF's outer plate
     set yb [uy [expr {6 + 2 * $a}]]
-    rect metal6 [expr {$xv-0.82}] [expr {min($yb, [uy $BAR($X)])}] [expr {$xv+0.82}] [expr {max($yb, [uy $BAR($X)])}]
     place $bridge [expr {$XB + 3.2235}] $yb
     via via5 $xv $yb
     rect metal5 $xv [expr {$yb-0.4}] $XB [expr {$yb+0.4}]

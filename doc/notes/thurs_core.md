@@ -67,3 +67,19 @@ One stage run at ss_cold (`signoff sim signoff/thurs.toml stage --corner ss_cold
 An earlier run of the extracted core at ss_cold, on the same number of elements, took 18 min 39 s; the machine was shared, so the extracted core costs somewhere between 4% and 29% more CPU than the schematic one.
 
 The residue error is what the layout costs. To tell its parts apart, the stage ran at ss_cold twice more on edited copies of the extracted netlist (signoff's `extracted = path`): without any capacitor on a summing node it gave 0.77 LSB, with only the summing nodes' capacitors (and the quiet unit, bit, vcm and supply nets, to keep half of Magic's capacitance) 0.59 LSB. Neither part alone explains the 1.45 LSB. Path B's errors follow D in every run, -0.7 to -0.9 mV at D = +1 and +0.7 to +0.9 mV at D = -1 (the schematic has the same sign at a third of the size, the pending row on path B at ff_hot), so the added capacitance on the summing nodes (about 85 fF each, from 0) and on the CS top plates enlarges an error that the DAC switching already has. Path A's largest errors are on its first two samples (-2.25 mV and -1.08 mV at ss_cold).
+
+## Memory and cross-path trim effects from the interleaved trim arrays (open)
+
+The trim arrays stand in half-columns of all four arrays side by side (ap bp an bn bn an bp ap, the bottom half with the paths swapped), and each array's bridge-node bar on TopMetal2 runs over every half-column. The extraction gives 48 fF from xap to xbp, 48 fF from xan to xbn and 23 fF to 34 fF across the sides, and up to 20 fF between the two paths' unit nets. A path's bridge node follows its CF outer plate by about 5% during its amplify phase and is reset to shp when its sampling starts, which falls inside the other path's amplify phase, so the other path's floating bridge node takes a kick that depends on the previous residue. Path B's trim code also moves path A: at tt, with A held at code 64, B at code 62 in place of 64 moved A's gain by 0.033% and its offset by 0.27 mV.
+
+The cause was shown with the stage bench's pick (tt, codes 64, eight levels a path) on copies of the extracted netlist. The table gives the memory of each path and the offset difference of each copy.
+
+| Extracted core | Memory A (%) | Memory B (%) | Offset difference (mV) |
+|---|---|---|---|
+| as drawn | 0.080 | 0.058 | 0.10 |
+| without the 346 capacitors between the paths' nets | -0.006 | -0.016 | 1.08 |
+| attempt 1: A's arrays in the top half, B's in the bottom, a dummy row between | 0.048 | 0.025 | 0.53 |
+| attempt 2: B's arrays in the left 16 columns, A's in the right 16, a dummy column between | 0.025 | 0.008 | 0.65 |
+| attempt 3: paths alternating by column, each beside the other path's p and n arrays equally often | 0.086 | 0.026 | 1.17 |
+
+Removing the capacitors also removes their load from each node, so that copy's offset is not a layout figure. Every split of the arrays lowered the memory, but moved the offset difference of the nominal stage by 0.4 mV to 1.1 mV, because the two paths' arrays no longer see the same surroundings (attempt 2 still had B's bars crossing A's columns, 4.5 fF to 13 fF between the bridge nodes). Attempt 3 kept the paths' surroundings alike but not the memory. The drawn core stays as it was, and the memory is listed as open with these attempts. A split that keeps both paths' surroundings alike, with each bar over its own path's columns only, was not drawn.
