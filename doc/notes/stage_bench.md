@@ -4,7 +4,7 @@
 
 The stage bench simulates 891 PSP instances (extracted core 256, sub-DAC 206, clock generator 150, switches 96). At tt a 25 ns phase costs about 15 CPU seconds. ngspice takes about 190 accepted time points a phase, clustered after the rising and the falling clock edge, rejects about a quarter of the points it tries, and needs about 4.2 Newton iterations a point. Device evaluation takes 84% of the run, the matrix factor 9% and the solve 2%.
 
-A run simulates a pick (reset, two warm-up phases, then 8 levels a path at code 64, at 1.2 V and 27 C) and a hold (reset, two warm-up phases, then 16 levels a path at the picked codes, at the corner). The hold's first 8 levels a path are the pick's levels in the pick's order. Where the picked codes are 64 and the corner is 1.2 V and 27 C, as at tt, the hold from reset repeats the pick's simulation exactly, so the pick's run now goes on to the hold's length instead. The run pauses 5 ns after the clock edge that ends the last pick sample, the codes are picked, and the run either resumes as the hold or is dropped for a hold from reset. A mismatch seed holds the pick's 8 levels a path, so at codes 64 it needs no second run at all.
+A run simulates a pick (reset, two warm-up phases, then 8 levels a path at code 64, at 1.2 V and 27 C) and a hold at the picked codes and the corner's supply and temperature. At a corner the hold repeats the pick's plan from reset (18 phases); where the codes stay 64 and the corner is the pick's own 1.2 V and 27 C the pick is the hold. A mismatch seed's hold repeats only the pick's first 4 levels a path from reset (10 phases), and the gain change of each path is fitted to the residue moves sample by sample (section 8).
 
 ## 2. Attempts
 
@@ -22,6 +22,12 @@ The attempts are listed in the following table.
 | 5 | TMAX 2.5 ns | pick length | 284 | 20106 | 1.2 uV | not taken, 1% over attempt 4 |
 | 6 | TMAX 1 ns, abstol 0.1 nA, vntol 10 uV | pick length | 257 | 19790 | 1.2 uV, 0.1 uV against attempt 4 | kept |
 | 7 | Attempts 2 and 6, run ending 0.1 ns after the last edge | full, two runs | 529 and 505 | | 6 uV | kept |
+| 8 | Reference for attempts 9 to 12 on the extracted core, six runs side by side | pick length | 393 | 23720 | | |
+| 9 | KLU in place of Sparse 1.3 | pick length | | | | rejected, ngspice stopped without output after 332 s |
+| 10 | trtol 10 (default 7) | pick length | 381 | 21651 | 6.3 uV | not taken, 3% |
+| 11 | reltol 2e-4 | pick length | 333 | 19950 | 12.4 uV | kept |
+| 12 | reltol 3e-4 | pick length | 307 | 18140 | 32.2 uV | rejected |
+| 13 | Holds of 8 levels a path at every corner, seeds hold 4 levels a path | full, 9 runs | | | | kept, section 8 |
 
 With attempt 7 the run at tt costs 8.4 to 8.8 CPU minutes against 13.9, and the target is not met. Its two runs printed the same figures. No printed figure moved by more than a 6 uV residue move explains. The zero offsets and decision memories moved by up to 1.7 uV, the gain errors by up to 0.0004%, and offset_difference_mv by 0.34 uV (0.057177 against 0.056838). A shorter hold would meet the target but moves the figures (section 5).
 
