@@ -11,8 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from thurs.ngspice import Session, check_log, read_values  # noqa: E402
 from thurs.residue import (MeasurementError, Sample, decision_from_bits, fit_paths,  # noqa: E402
-                           pair_figures, pick_code, pick_hold_differences, stage_figures,
-                           trim_change, trimmed_fit)
+                           pair_figures, pick_code, pick_hold_differences, stage_figures)
 
 # ---------------------------------------------------------------
 # Timing and levels
@@ -32,11 +31,9 @@ TRIM_STEP_PCT  = 0.0315
 # Path A amplifies after even edges. Each list holds 8 levels with every
 # decision at least twice. The order makes each sample's predecessor, the other
 # path's residue, take both signs and nearly independent of its own level and
-# decision, so that memory cannot pass for gain or offset. A mismatch seed's
-# hold repeats the first four levels of each path.
+# decision, so that memory cannot pass for gain or offset.
 LEVELS_A = [0.16, -0.04, -0.15, 0.34, -0.36, 0.05, 0.27, -0.24]
 LEVELS_B = [-0.06, -0.35, -0.27, 0.14, 0.23, 0.03, 0.33, -0.17]
-SEED_HOLD_PER_PATH = 4
 
 # Only what the measures read
 SAVED = ("save v(voutp) v(voutn) v(dh) v(dl) v(pha) v(avdd) v(dvdd) v(vrefp_s) v(vrefn_s) v(vcm_s)"
@@ -191,13 +188,8 @@ def same_conditions(supply, temperature):
     return abs(supply - PICK_VDD) < 1e-6 and abs(temperature - PICK_TEMP) < 1e-6
 
 
-def path_samples(samples, path):
-    return [sample for sample in samples if sample.path == path]
-
-
 def run(folder, corner_vdd, corner_temp, seeded):
     plan = sample_plan(len(LEVELS_A))
-    seed_plan = sample_plan(SEED_HOLD_PER_PATH)
     middle = (TRIM_MIDDLE, TRIM_MIDDLE)
     deck = write_deck(folder, plan)
     session = Session(deck, folder / "stage_ngspice.log")
@@ -212,9 +204,7 @@ def run(folder, corner_vdd, corner_temp, seeded):
 
         # A run from reset at the pick's codes and conditions repeats the pick
         unchanged = codes == middle and same_conditions(corner_vdd, corner_temp)
-        if seeded:
-            hold = pick if unchanged else simulate(session, seed_plan, "h", codes, corner_vdd, corner_temp)[0]
-        elif unchanged:
+        if unchanged:
             hold, power = pick, pick_values["ppower"]
         else:
             hold, values = simulate(session, plan, "h", codes, corner_vdd, corner_temp)
@@ -224,25 +214,16 @@ def run(folder, corner_vdd, corner_temp, seeded):
     if status != 0:
         raise MeasurementError(f"ngspice exited with {status}")
 
-    # A seed is judged on the paths against each other only. Its hold repeats
-    # the pick's first levels, and the gain each path moved by is added to the
-    # pick's. The offset difference is the untrimmed one, at the middle codes.
+    # A seed is judged on the paths against each other only, and its offset
+    # difference is the untrimmed one, at the middle codes.
     if seeded:
-        fits = {}
-        for path in ("a", "b"):
-            change = trim_change(path_samples(pick, path), path_samples(hold, path)[:SEED_HOLD_PER_PATH],
-                                 pick_fits[path])
-            fits[path] = trimmed_fit(pick_fits[path], change)
-            print(f"gain_error_{path}_pct = {fits[path].gain_error_pct:.4f}")
-            print(f"trim_gain_change_{path}_pct = {50.0 * change.gain:.4f}")
-            print(f"trim_offset_change_{path}_mv = {1e3 * change.offset_v:.4f}")
-            print(f"trim_misfit_{path}_mv = {1e3 * change.worst_misfit_v:.4f}")
+        fits = fit_paths(hold)
         figures = {"gain_mismatch_pct": pair_figures(fits)["gain_mismatch_pct"],
                    "offset_difference_mv": pair_figures(pick_fits)["offset_difference_mv"]}
     else:
         figures, fits = stage_figures(hold)
         figures["power_mw"] = 1e3 * power
-        print_fits(fits, "")
+    print_fits(fits, "")
 
     # Only where the corner is the pick's own 1.2 V and 27 C does this test the fit;
     # elsewhere it holds the drift over supply and temperature too.

@@ -6,8 +6,7 @@ import pytest
 
 from thurs.residue import (LSB_V, MeasurementError, PathFit, Sample, decision_from_bits,
                            fit_path, fit_paths, pair_figures, pick_code, pick_hold_difference_pct,
-                           pick_hold_differences, residue_errors, stage_figures, trim_change,
-                           trimmed_fit)
+                           pick_hold_differences, residue_errors, stage_figures)
 
 LEVELS = np.linspace(-0.375, 0.375, 16)
 
@@ -169,52 +168,6 @@ def test_worst_pick_hold_difference_either_order(hold_a, hold_b):
     # predicted hold is 0 %; the holds read +0.01 % and -0.02 %
     assert differences["worst"] == pytest.approx(0.02, abs=1e-9)
     assert differences["a"] == pytest.approx(50 * (hold_a - 2.0), abs=1e-9)
-
-
-# Trim change between a pick and a shorter hold
-def scaled_path(path, scale, offset=0.0, memory=0.0003, levels=LEVELS):
-    """A path whose CS/CF is scaled: gain 1 + 1.0005 x and DAC step 0.4 x."""
-    return path_samples(path, gain=1 + 1.0005 * scale, dac=0.4 * scale, offset=offset,
-                        memory=memory, zero_offset=0.0002, levels=levels)
-
-
-@pytest.mark.parametrize("scale", [1.0007, 0.9991])
-def test_trim_change_known_answer(scale):
-    pick = scaled_path("a", 1.0, offset=0.001)
-    hold = scaled_path("a", scale, offset=0.0013)[:4]
-    change = trim_change(pick, hold, fit_path(pick))
-    assert change.gain == pytest.approx(1.0005 * (scale - 1.0), abs=1e-9)
-    assert change.offset_v == pytest.approx(0.0003, abs=1e-9)
-    assert change.worst_misfit_v == pytest.approx(0, abs=1e-12)
-    # the moved pick fit is the fit of the whole hold
-    held = trimmed_fit(fit_path(pick), change)
-    whole = fit_path(scaled_path("a", scale, offset=0.0013))
-    assert held.gain == pytest.approx(whole.gain, abs=1e-9)
-    assert held.dac_step_v == pytest.approx(whole.dac_step_v, abs=1e-9)
-    assert held.offset_v == pytest.approx(whole.offset_v, abs=1e-9)
-
-
-def test_trim_change_shows_a_change_it_cannot_explain():
-    pick = scaled_path("a", 1.0)
-    hold = scaled_path("a", 1.0007)[:4]
-    hold[1] = Sample(hold[1].path, hold[1].vin, hold[1].decision, hold[1].residue + 0.0001,
-                     hold[1].previous, hold[1].previous_decision)
-    assert trim_change(pick, hold, fit_path(pick)).worst_misfit_v > 3e-5
-
-
-def test_trim_change_needs_the_same_levels_and_decisions():
-    pick = scaled_path("a", 1.0)
-    other = scaled_path("a", 1.0, levels=LEVELS[::-1])[:4]
-    with pytest.raises(MeasurementError):
-        trim_change(pick, other, fit_path(pick))
-    flipped = scaled_path("a", 1.0)[:4]
-    flipped[0] = Sample("a", flipped[0].vin, -flipped[0].decision, flipped[0].residue)
-    with pytest.raises(MeasurementError):
-        trim_change(pick, flipped, fit_path(pick))
-    with pytest.raises(MeasurementError):
-        trim_change(pick, scaled_path("a", 1.0)[:3], fit_path(pick))
-    with pytest.raises(MeasurementError):
-        trim_change(pick[:4], scaled_path("a", 1.0)[:5], fit_path(pick))
 
 
 # Bad input

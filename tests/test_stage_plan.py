@@ -200,23 +200,21 @@ def test_seed_at_the_middle_codes_reuses_the_pick(monkeypatch, tmp_path, capsys)
     assert tran_count(sent) == 1
     figures = printed(capsys)
     assert float(figures["gain_mismatch_pct"]) == pytest.approx(0, abs=1e-9)
-    assert float(figures["trim_gain_change_a_pct"]) == pytest.approx(0, abs=1e-9)
     assert "power_mw" not in figures
 
 
-def test_seed_hold_repeats_the_first_levels_at_the_picked_codes(monkeypatch, tmp_path, capsys):
+def test_seed_holds_the_whole_plan_at_the_picked_codes(monkeypatch, tmp_path, capsys):
     sent = run_with(monkeypatch, tmp_path, 0.063, seeded=True)
     assert tran_count(sent) == 2
     second = sent[[i for i, line in enumerate(sent) if line.startswith("tran ")][0] + 1:]
-    assert stage.transient(stage.sample_plan(stage.SEED_HOLD_PER_PATH)) in second
+    assert stage.transient(stage.sample_plan(len(stage.LEVELS_A))) in second
     assert "alterparam ta1=1" in second
     figures = printed(capsys)
-    # the fake stage ignores the codes, so the hold finds no change and the pick's
-    # predicted change of two steps comes back as the pick-hold difference
+    # the fake stage ignores the codes, so the pick's predicted change of two
+    # steps comes back as the pick-hold difference
     assert figures["trim_code_a"] == "66"
-    assert float(figures["trim_gain_change_a_pct"]) == pytest.approx(0, abs=1e-9)
     assert float(figures["pick_hold_difference_a_pct"]) == pytest.approx(2 * stage.TRIM_STEP_PCT, abs=1e-4)
-    assert len((tmp_path / "samples.txt").read_text().splitlines()) == 16 + 8
+    assert len((tmp_path / "samples.txt").read_text().splitlines()) == 32
 
 
 def test_transient_covers_every_read_and_the_power_window():

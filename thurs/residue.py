@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------
 # residue.py   residue fits and stage figures
 # ---------------------------------------------------------------
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -145,52 +145,6 @@ def stage_figures(samples):
     figures.update(pair_figures(fits))
     figures["residue_error_lsb"] = worst_error / (IDEAL_GAIN * LSB_V)
     return figures, fits
-
-
-@dataclass
-class TrimChange:
-    gain: float
-    offset_v: float
-    worst_misfit_v: float
-
-
-def trim_change(pick_samples, hold_samples, pick_fit):
-    """Gain change of one path between its pick and a hold of the pick's first levels.
-
-    The hold repeats the pick's levels in the pick's order at other trim codes,
-    so every term of the fit but the trim's own cancels sample by sample. The
-    trim scales CS/CF, which moves the gain and the DAC step together, so each
-    residue moves by dG (vin - D Vx) plus a constant, where Vx is the pick's
-    DAC step over its gain less one.
-    """
-    check_samples(pick_samples)
-    check_samples(hold_samples)
-    if len(hold_samples) > len(pick_samples):
-        raise MeasurementError("the hold has more samples than the pick")
-    for pick, hold in zip(pick_samples, hold_samples):
-        if pick.path != hold.path or abs(pick.vin - hold.vin) > 1e-9:
-            raise MeasurementError(f"hold sample {hold} does not repeat the pick's {pick}")
-        if pick.decision != hold.decision:
-            raise MeasurementError(f"the hold decided {hold.decision:+d} where the pick decided {pick.decision:+d}")
-    if len(hold_samples) < 4:
-        raise MeasurementError("too few samples for a fit")
-    scale = pick_fit.dac_step_v / (pick_fit.gain - 1.0)
-    level = np.array([s.vin - s.decision * scale for s in hold_samples])
-    moved = np.array([hold.residue - pick.residue for pick, hold in zip(pick_samples, hold_samples)])
-    matrix = np.column_stack([level, np.ones_like(level)])
-    if np.linalg.matrix_rank(matrix) < 2:
-        raise MeasurementError("levels do not determine the trim change")
-    solution, *_ = np.linalg.lstsq(matrix, moved, rcond=None)
-    misfit = np.max(np.abs(moved - matrix @ solution))
-    return TrimChange(float(solution[0]), float(solution[1]), float(misfit))
-
-
-def trimmed_fit(pick_fit, change):
-    """The pick's fit moved by a trim change."""
-    scale = pick_fit.dac_step_v / (pick_fit.gain - 1.0)
-    offsets = {value: offset - change.gain * value * scale + change.offset_v
-               for value, offset in pick_fit.offsets_v.items()}
-    return replace(pick_fit, gain=pick_fit.gain + change.gain, offsets_v=offsets)
 
 
 def pick_code(fit, step_pct, middle=64, bits=7):

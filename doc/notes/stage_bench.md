@@ -4,7 +4,7 @@
 
 The stage bench simulates 891 PSP instances (extracted core 256, sub-DAC 206, clock generator 150, switches 96). At tt a 25 ns phase costs about 15 CPU seconds. ngspice takes about 190 accepted time points a phase, clustered after the rising and the falling clock edge, rejects about a quarter of the points it tries, and needs about 4.2 Newton iterations a point. Device evaluation takes 84% of the run, the matrix factor 9% and the solve 2%.
 
-A run simulates a pick (reset, two warm-up phases, then 8 levels a path at code 64, at 1.2 V and 27 C) and a hold at the picked codes and the corner's supply and temperature. At a corner the hold repeats the pick's plan from reset (18 phases); where the codes stay 64 and the corner is the pick's own 1.2 V and 27 C the pick is the hold. A mismatch seed's hold repeats only the pick's first 4 levels a path from reset (10 phases), and the gain change of each path is fitted to the residue moves sample by sample (section 8).
+A run simulates a pick (reset, two warm-up phases, then 8 levels a path at code 64, at 1.2 V and 27 C) and a hold at the picked codes and the corner's supply and temperature. At every corner and seed the hold repeats the pick's plan from reset (18 phases); where the codes stay 64 and the corner is the pick's own 1.2 V and 27 C the pick is the hold (section 8).
 
 ## 2. Attempts
 
@@ -27,7 +27,8 @@ The attempts are listed in the following table.
 | 10 | trtol 10 (default 7) | pick length | 381 | 21651 | 6.3 uV | not taken, 3% |
 | 11 | reltol 2e-4 | pick length | 333 | 19950 | 12.4 uV | kept |
 | 12 | reltol 3e-4 | pick length | 307 | 18140 | 32.2 uV | rejected |
-| 13 | Holds of 8 levels a path at every corner, seeds hold 4 levels a path | full, 9 runs | | | | kept, section 8 |
+| 13 | Holds of 8 levels a path at every corner | full, 9 runs | | | | kept, section 8 |
+| 14 | A seed's hold of the pick's first 4 levels a path, its gain change fitted to the residue moves | full, 9 runs | | | | rejected, section 8 |
 
 With attempt 7 the run at tt costs 8.4 to 8.8 CPU minutes against 13.9, and the target is not met. Its two runs printed the same figures. No printed figure moved by more than a 6 uV residue move explains. The zero offsets and decision memories moved by up to 1.7 uV, the gain errors by up to 0.0004%, and offset_difference_mv by 0.34 uV (0.057177 against 0.056838). A shorter hold would meet the target but moves the figures (section 5).
 
@@ -70,3 +71,10 @@ The first residue after reset has the reset state, not a measured residue, as it
 A seed is judged on gain mismatch after trim and on the offset difference, and holds the pick's 8 levels a path. At codes 64 it needs the pick's run only. Otherwise the hold runs from reset at the trimmed codes, because a code change within the run shifts the offsets (section 3). A plan of fewer than 8 levels a path leaves the 6-term fit without a check of its misfit (the residue module asks for 2 samples more than terms), and the gain it reads depends on the levels (section 4), so the seed plan is unchanged.
 
 `signoff sim signoff/thurs.toml stage --corner tt --samples 2 -j 1` took 1572 CPU s for the nominal run and two seeds. The two seeds picked codes 63 and 62, and 63 and 61, so each ran pick and hold from reset (39 phases), about 8.6 and 9.9 minutes each by the log times. They read gain mismatch 0.0117% and 0.0158% and offset difference 0.056 mV and 0.488 mV.
+
+## 8. Eight levels a path at every corner
+
+The hold at every corner and seed now repeats the pick's 8 levels a path in the pick's order, 18 phases in place of 34 at a corner. Every decision still appears at least twice a path, and each path's predecessors take both signs. The level sets differ in their figures only through the input step of section 4, which neither set fits. With reltol 2e-4 (attempt 11), `signoff sim signoff/thurs.toml stage --corner tt --samples 8 -j 5` took 77.0 minutes for its nine runs by the run folders' times, with five runs sharing the machine: 12.4 minutes for the nominal run (codes 64 and 62, pick and hold) and about 8 minutes for each seed that ran a 10-phase hold. Against the same plan at reltol 1e-4, no printed offset difference moved by more than 10 uV and no gain mismatch by more than 0.005%.
+
+Attempt 14 gave a seed a hold of only the pick's first 4 levels a path, and took each path's gain after trim as the pick's gain plus the gain change fitted to the residue moves, sample by sample, with the DAC step moving in proportion. On seed 3, whose path B moved from code 64 to 63 while path A stayed at 64, the moves did not fit (0.13 mV and 0.15 mV of misfit), because path B's code also moves path A through the trim arrays' cross-path coupling (core notes). A full 8-level hold of the same seed gave gain changes of 0.066% and 0.046% where the short fit gave 0.021% and 0.031%, and a gain mismatch after trim of 0.075% against 0.045%. The seeds therefore hold the whole plan again.
+
