@@ -43,9 +43,9 @@ SAVED = ("save v(voutp) v(voutn) v(dh) v(dl) v(pha) v(avdd) v(dvdd) v(vrefp_s) v
 # residue by more than 6 uV. A charge tolerance of 30 aC (default 10 aC) saves
 # another quarter and moved no residue by more than 6 uV. abstol 0.1 nA and
 # vntol 10 uV save about 3% of the iterations and moved no residue by more than
-# 0.1 uV. reltol 2e-4 (1e-4 elsewhere) saves 15% and moved no residue of the pick
-# by more than 12 uV; 3e-4 moved them by up to 32 uV.
-METHOD = ".option method=trap reltol=2e-4 chgtol=3e-14 abstol=1e-10 vntol=1e-5"
+# 0.1 uV. reltol stays at 1e-4: 2e-4 saved 15% but moved one seed's offset
+# difference by 34 uV.
+METHOD = ".option method=trap reltol=1e-4 chgtol=3e-14 abstol=1e-10 vntol=1e-5"
 
 
 def sample_plan(per_path):

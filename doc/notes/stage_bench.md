@@ -25,7 +25,7 @@ The attempts are listed in the following table.
 | 8 | Reference for attempts 9 to 12 on the extracted core, six runs side by side | pick length | 393 | 23720 | | |
 | 9 | KLU in place of Sparse 1.3 | pick length | | | | rejected, ngspice stopped without output after 332 s |
 | 10 | trtol 10 (default 7) | pick length | 381 | 21651 | 6.3 uV | not taken, 3% |
-| 11 | reltol 2e-4 | pick length | 333 | 19950 | 12.4 uV | kept |
+| 11 | reltol 2e-4 | pick length | 333 | 19950 | 12.4 uV | rejected, section 8 |
 | 12 | reltol 3e-4 | pick length | 307 | 18140 | 32.2 uV | rejected |
 | 13 | Holds of 8 levels a path at every corner | full, 9 runs | | | | kept, section 8 |
 | 14 | A seed's hold of the pick's first 4 levels a path, its gain change fitted to the residue moves | full, 9 runs | | | | rejected, section 8 |
@@ -74,7 +74,9 @@ A seed is judged on gain mismatch after trim and on the offset difference, and h
 
 ## 8. Eight levels a path at every corner
 
-The hold at every corner and seed now repeats the pick's 8 levels a path in the pick's order, 18 phases in place of 34 at a corner. Every decision still appears at least twice a path, and each path's predecessors take both signs. The level sets differ in their figures only through the input step of section 4, which neither set fits. With reltol 2e-4 (attempt 11), `signoff sim signoff/thurs.toml stage --corner tt --samples 8 -j 5` took 77.0 minutes for its nine runs by the run folders' times, with five runs sharing the machine: 12.4 minutes for the nominal run (codes 64 and 62, pick and hold) and about 8 minutes for each seed that ran a 10-phase hold. Against the same plan at reltol 1e-4, no printed offset difference moved by more than 10 uV and no gain mismatch by more than 0.005%.
+The hold at every corner and seed now repeats the pick's 8 levels a path in the pick's order, 18 phases in place of 34 at a corner. Every decision still appears at least twice a path, and each path's predecessors take both signs. The level sets differ in their figures only through the input step of section 4, which neither set fits.
+
+Attempt 11 (reltol 2e-4) was tried on the whole bench: `signoff sim signoff/thurs.toml stage --corner tt --samples 8 -j 5` took 77.0 minutes for its nine runs by the run folders' times, with five runs sharing the machine, 12.4 minutes for the nominal run (codes 64 and 62, pick and hold) and about 8 minutes for each seed with a 10-phase hold. Against the same plan at reltol 1e-4 it moved the offset difference of seed 2 by 34 uV (0.340 mV against 0.374 mV) and the gain mismatch of seed 1 by 0.005%, so reltol stays at 1e-4.
 
 Attempt 14 gave a seed a hold of only the pick's first 4 levels a path, and took each path's gain after trim as the pick's gain plus the gain change fitted to the residue moves, sample by sample, with the DAC step moving in proportion. On seed 3, whose path B moved from code 64 to 63 while path A stayed at 64, the moves did not fit (0.13 mV and 0.15 mV of misfit), because path B's code also moves path A through the trim arrays' cross-path coupling (core notes). A full 8-level hold of the same seed gave gain changes of 0.066% and 0.046% where the short fit gave 0.021% and 0.031%, and a gain mismatch after trim of 0.075% against 0.045%. The seeds therefore hold the whole plan again.
 
