@@ -68,6 +68,45 @@ An earlier run of the extracted core at ss_cold, on the same number of elements,
 
 The residue error is what the layout costs. To tell its parts apart, the stage ran at ss_cold twice more on edited copies of the extracted netlist (signoff's `extracted = path`): without any capacitor on a summing node it gave 0.77 LSB, with only the summing nodes' capacitors (and the quiet unit, bit, vcm and supply nets, to keep half of Magic's capacitance) 0.59 LSB. Neither part alone explains the 1.45 LSB. Path B's errors follow D in every run, -0.7 to -0.9 mV at D = +1 and +0.7 to +0.9 mV at D = -1 (the schematic has the same sign at a third of the size, the pending row on path B at ff_hot), so the added capacitance on the summing nodes (about 85 fF each, from 0) and on the CS top plates enlarges an error that the DAC switching already has. Path A's largest errors are on its first two samples (-2.25 mV and -1.08 mV at ss_cold).
 
+## Offset difference from the bottom-plate switches
+
+A path's bottom-plate switch opens after Ss, while the path's summing-side plates (about 1 pF) and sh (about 0.1 pF) float together, so most of its channel charge stays on the plates. The difference between the p and n switches of one path is an offset of that path. In the extracted core every finger is its own instance and draws its own length error (2 nm) and threshold (3.9 mV um / sqrt(W L)). A transient of one 4 um finger's gate edge gives about 30 aC of channel charge for each of the two at one sigma, so finger count can only average the length part.
+
+The devices were found by rerunning the pick of a seed (reset, two warm-up phases, 8 levels a path, 1.2 V, 27 C) with the mismatch of one group of devices dropped, on a copy of that seed's netlist in a scratch folder. Note that the kit skips the random draws of an instance with mm_ok=0, so every later instance takes the draws of the one before it (checked on three devices in a row), and such a run changes the whole draw. The seed 5 run with mm_ok=0 on the summing switches (thurs_switches, section Offset difference from the summing-node switches) moved the draws of the rest of the switches, the OTA, the CMFB and the bias too. The scratch runs used a copy of the kit's device that makes its draws and discards them. A run with no group dropped repeated the seed's figure exactly.
+
+The stage bench took a seed's offset difference from the hold at the seed's picked codes when these runs were made; it now takes the untrimmed one, from the pick at codes 64. The two differ. Seed 2 gave 0.374 mV at codes 64 and 64 and 0.015 mV at 63 and 61. On seed 3 only B's code moved (64 to 63), and still both offsets moved, A's by -0.61 mV and B's by -0.82 mV, so the difference went from -0.729 mV to -0.522 mV. The shift comes through the trim arrays' cross-path coupling (section Memory and cross-path trim effects from the interleaved trim arrays). Each contribution below was taken at the codes named, and the attempts were compared on the pick, which repeats the bench's first run exactly.
+
+The contributions are given in the following table, as the offset of A minus that of B (mV), and each is the figure minus the figure with that group's mismatch dropped.
+
+| Seed, codes A and B | Figure | Bottom-plate switches | Their length and width only | Summing switches | Bridge resets | Trim switches and bit inverters | MOS and MIM mismatch dropped |
+|---|---|---|---|---|---|---|---|
+| 3, 64 and 64 | -0.729 | -0.653 | -0.306 | -0.050 | +0.019 | | +0.104 |
+| 3, 64 and 63 | -0.522 | -0.652 | | | | +0.025 | |
+| 1, 64 and 64 | -0.477 | -0.321 | | | | | |
+| 5, 63 and 61 | +0.444 | +0.037 | | | | +0.036 | |
+
+The bottom-plate switches carry most of seeds 1 and 3, with the length and the threshold parts about equal, and the bridge resets and trim switches add little. Seed 5's figure is neither the bottom-plate switches' nor the trim's, and the groups that do carry it (summing switches, input switches, OTA, capacitors) were not run one by one. The column with the mismatch of every MOS device and MIM capacitor of the stage dropped is the systematic part, from the drawn core and the phases.
+
+Closing each summing switch while the OTA input short is still on would tie the p and n plates together. With today's order the flip and DAC switches are already on at that time, so the residue's own charge would flow through the short; with them off, the flip switch, the DAC switches and the short need a new order. It was not tried, because the summing switches carry only -0.05 mV of seed 3.
+
+Attempt 2 split each bottom-plate switch into forty 1 um fingers, with the same 40 um and the same resistance. Its length part should halve and its threshold part stay, about 17% less in all. DRC and LVS pass. Attempt 3 took the switch down to 30 um (thirty 1 um fingers), which leaves the threshold part 13% lower, and widened the shared Ss from 48 um to 80 um, whose mismatch reaches both paths alike. The sum of the two resistances, from one device's operating point at 0.4 V, is 80.6 ohm before and 80.0 ohm after at tt, 151.4 and 149.8 ohm at ss_cold, 132.6 and 131.4 ohm at ss_hot and 58.4 and 58.1 ohm at ff_hot. DRC and LVS pass, and Ss still opens first (ss below 0.85 V 187 ps after the clock edge, the bottom-plate drive 186 ps later at tt).
+
+A change of the drawn core changes the random draw of every seed, so a seed's figure is a new sample after each change. The picks of the three layouts are given in the following table (mV, A minus B, `signoff sim` of a pick-only copy of the stage bench at tt with 8 seeds, runs build/offset/base, a2 and a3).
+
+| Seed | Before | Attempt 2 | Attempt 3 |
+|---|---|---|---|
+| 1 | -0.477 | +0.330 | +0.642 |
+| 2 | -0.374 | +0.340 | +0.469 |
+| 3 | -0.729 | +0.162 | +0.156 |
+| 4 | -0.037 | +0.327 | +0.066 |
+| 5 | +0.164 | +0.607 | +0.051 |
+| 6 | +0.097 | +0.450 | +0.972 |
+| 7 | +0.144 | -0.157 | +0.230 |
+| 8 | +0.049 | -0.238 | +0.594 |
+| MOS and MIM mismatch dropped | +0.104 | +0.206 | +0.231 |
+
+Neither attempt brings every seed under 0.5 mV. The systematic part doubled with the 1 um fingers and stayed there with attempt 3, and what moves it with the drawing of the bottom-plate switches was not found. Without it the seeds' RMS was 0.40 mV before, 0.27 mV with attempt 2 and 0.35 mV with attempt 3, which eight seeds cannot tell apart. Attempt 3's worst seed (seed 6, 0.972 mV) has only +0.318 mV from the bottom-plate switches, so other devices carry as much as these switches do on some draws. Attempt 3 gave three seeds above 0.5 mV, and attempt 2's worst pick (0.607 mV, seed 5) is on a new draw with twice the systematic part, so neither is kept. Attempt 2 would also add 120 instances to every stage-level run, about 13% of its CPU time. The core keeps its ten 4 um fingers. With attempt 2 the core passes `signoff run signoff/thurs_core.toml` (trim step 0.0358%, bit coupling 0.0397 fF), and settling was 0.017 mV at ss_hot and 0.041 mV at ss_cold (0.369 mV and 0.251 mV at 50 MS/s). Settling of attempt 3 was 0.017 mV at ss_hot and 0.041 mV at ss_cold (0.374 mV and 0.259 mV at 50 MS/s), against 0.014 mV, 0.038 mV, 0.370 mV and 0.256 mV before.
+
 ## Memory and cross-path trim effects from the interleaved trim arrays (open)
 
 The trim arrays stand in half-columns of all four arrays side by side (ap bp an bn bn an bp ap, the bottom half with the paths swapped), and each array's bridge-node bar on TopMetal2 runs over every half-column. The extraction gives 48 fF from xap to xbp, 48 fF from xan to xbn and 23 fF to 34 fF across the sides, and up to 20 fF between the two paths' unit nets. A path's bridge node follows its CF outer plate by about 5% during its amplify phase and is reset to shp when its sampling starts, which falls inside the other path's amplify phase, so the other path's floating bridge node takes a kick that depends on the previous residue. Path B's trim code also moves path A: at tt, with A held at code 64, B at code 62 in place of 64 moved A's gain by 0.033% and its offset by 0.27 mV.
