@@ -159,8 +159,9 @@ def samples_from(values, plan, tag, supply):
 
 
 def start_commands(codes, supply, temperature):
+    # delete all also drops the save list, which then has to follow it
     alter = [f"alterparam {setting}" for setting in trim_params(*codes)]
-    return alter + [f"alterparam vdd={supply}", "reset", f"option temp={temperature}", "delete all"]
+    return alter + [f"alterparam vdd={supply}", "reset", f"option temp={temperature}", "delete all", SAVED]
 
 
 def simulate(session, plan, tag, codes, supply, temperature):
@@ -194,7 +195,7 @@ def run(folder, corner_vdd, corner_temp, seeded):
     deck = write_deck(folder, plan)
     session = Session(deck, folder / "stage_ngspice.log")
     try:
-        session.command(["set num_threads=1", SAVED])
+        session.command(["set num_threads=1"])
         pick, pick_values = simulate(session, plan, "p", middle, PICK_VDD, PICK_TEMP)
         pick_fits = fit_paths(pick)
         codes = tuple(pick_code(pick_fits[path], TRIM_STEP_PCT) for path in ("a", "b"))

@@ -76,18 +76,25 @@ The devices were found by rerunning the pick of a seed (reset, two warm-up phase
 
 The stage bench took a seed's offset difference from the hold at the seed's picked codes when these runs were made; it now takes the untrimmed one, from the pick at codes 64. The two differ. Seed 2 gave 0.374 mV at codes 64 and 64 and 0.015 mV at 63 and 61. On seed 3 only B's code moved (64 to 63), and still both offsets moved, A's by -0.61 mV and B's by -0.82 mV, so the difference went from -0.729 mV to -0.522 mV. The shift comes through the trim arrays' cross-path coupling (section Memory and cross-path trim effects from the interleaved trim arrays). Each contribution below was taken at the codes named, and the attempts were compared on the pick, which repeats the bench's first run exactly.
 
-The contributions are given in the following table, as the offset of A minus that of B (mV), and each is the figure minus the figure with that group's mismatch dropped.
+The contributions are given in the following table, as the offset of A minus that of B (mV). Each is the figure minus the figure with that group's mismatch dropped.
 
-| Seed, codes A and B | Figure | Bottom-plate switches | Their length and width only | Summing switches | Bridge resets | Trim switches and bit inverters | MOS and MIM mismatch dropped |
-|---|---|---|---|---|---|---|---|
-| 3, 64 and 64 | -0.729 | -0.653 | -0.306 | -0.050 | +0.019 | | +0.104 |
-| 3, 64 and 63 | -0.522 | -0.652 | | | | +0.025 | |
-| 1, 64 and 64 | -0.477 | -0.321 | | | | | |
-| 5, 63 and 61 | +0.444 | +0.037 | | | | +0.036 | |
+| Group dropped | Seed 3, codes 64 and 64 | Seed 3, codes 64 and 63 | Seed 1, codes 64 and 64 | Seed 5, codes 63 and 61 |
+|---|---|---|---|---|
+| None (the figure) | -0.729 | -0.522 | -0.477 | +0.444 |
+| Bottom-plate switches | -0.653 | -0.652 | -0.321 | +0.037 |
+| Their length and width only | -0.306 | | | |
+| Their threshold and mobility only | -0.345 | | | |
+| Summing switches | -0.050 | | | +0.054 |
+| Bridge resets | +0.019 | | | |
+| Trim switches and bit inverters | | +0.025 | | +0.036 |
+| Input switches and Ss | | | | 0.000 |
+| Flip, DAC and short switches, bootstrap devices | | | | -0.002 |
+| MIM capacitors | | | | -0.223 |
+| OTA, CMFB and bias | | | | -0.045 |
 
-The bottom-plate switches carry most of seeds 1 and 3, with the length and the threshold parts about equal, and the bridge resets and trim switches add little. Seed 5's figure is neither the bottom-plate switches' nor the trim's, and the groups that do carry it (summing switches, input switches, OTA, capacitors) were not run one by one. The column with the mismatch of every MOS device and MIM capacitor of the stage dropped is the systematic part, from the drawn core and the phases.
+The bottom-plate switches carry most of seeds 1 and 3, with the length and the threshold parts about equal, and the bridge resets and trim switches add little. Seed 5 is carried by none of the groups alone, and its contributions do not add up to its figure. Dropping the mismatch of the MIM capacitors moves both paths' offsets from about +5.6 mV to about -10 mV, and the OTA's moves them to about -0.5 mV, so the offset difference also holds products of these large common offsets with other draws. The logic and the sub-ADC were not run on their own. With the mismatch of every MOS device and MIM capacitor of the stage dropped, seeds 1 and 3 both gave +0.104 mV, which is the systematic part, from the drawn core and the phases.
 
-Closing each summing switch while the OTA input short is still on would tie the p and n plates together. With today's order the flip and DAC switches are already on at that time, so the residue's own charge would flow through the short; with them off, the flip switch, the DAC switches and the short need a new order. It was not tried, because the summing switches carry only -0.05 mV of seed 3.
+Closing each summing switch while the OTA input short is still on would tie the p and n plates together. With today's order the flip and DAC switches are already on at that time, so the residue's own charge would flow through the short. With them off, the flip switch, the DAC switches and the short need a new order. It was not tried, because the summing switches carry only -0.05 mV of seed 3.
 
 Attempt 2 split each bottom-plate switch into forty 1 um fingers, with the same 40 um and the same resistance. Its length part should halve and its threshold part stay, about 17% less in all. DRC and LVS pass. Attempt 3 took the switch down to 30 um (thirty 1 um fingers), which leaves the threshold part 13% lower, and widened the shared Ss from 48 um to 80 um, whose mismatch reaches both paths alike. The sum of the two resistances, from one device's operating point at 0.4 V, is 80.6 ohm before and 80.0 ohm after at tt, 151.4 and 149.8 ohm at ss_cold, 132.6 and 131.4 ohm at ss_hot and 58.4 and 58.1 ohm at ff_hot. DRC and LVS pass, and Ss still opens first (ss below 0.85 V 187 ps after the clock edge, the bottom-plate drive 186 ps later at tt).
 
@@ -105,7 +112,18 @@ A change of the drawn core changes the random draw of every seed, so a seed's fi
 | 8 | +0.049 | -0.238 | +0.594 |
 | MOS and MIM mismatch dropped | +0.104 | +0.206 | +0.231 |
 
-Neither attempt brings every seed under 0.5 mV. The systematic part doubled with the 1 um fingers and stayed there with attempt 3, and what moves it with the drawing of the bottom-plate switches was not found. Without it the seeds' RMS was 0.40 mV before, 0.27 mV with attempt 2 and 0.35 mV with attempt 3, which eight seeds cannot tell apart. Attempt 3's worst seed (seed 6, 0.972 mV) has only +0.318 mV from the bottom-plate switches, so other devices carry as much as these switches do on some draws. Attempt 3 gave three seeds above 0.5 mV, and attempt 2's worst pick (0.607 mV, seed 5) is on a new draw with twice the systematic part, so neither is kept. Attempt 2 would also add 120 instances to every stage-level run, about 13% of its CPU time. The core keeps its ten 4 um fingers. With attempt 2 the core passes `signoff run signoff/thurs_core.toml` (trim step 0.0358%, bit coupling 0.0397 fF), and settling was 0.017 mV at ss_hot and 0.041 mV at ss_cold (0.369 mV and 0.251 mV at 50 MS/s). Settling of attempt 3 was 0.017 mV at ss_hot and 0.041 mV at ss_cold (0.374 mV and 0.259 mV at 50 MS/s), against 0.014 mV, 0.038 mV, 0.370 mV and 0.256 mV before.
+Neither attempt brings every seed under 0.5 mV. The systematic part doubled with the 1 um fingers and stayed there with attempt 3, and what moves it with the drawing of the bottom-plate switches was not found. Without it the seeds' RMS was 0.40 mV before, 0.27 mV with attempt 2 and 0.35 mV with attempt 3, which eight seeds cannot tell apart. Attempt 3's worst seed (seed 6, 0.972 mV) has only +0.318 mV from the bottom-plate switches. Attempt 2's seed 5 at its own picked codes (62 and 60), as the stage bench then judged it, gave 0.722 mV, against 0.522 mV for the worst seed before. Both attempts were taken back, and the core is again as it was, with ten 4 um fingers (DRC and LVS pass). Attempt 2 would also have added 120 instances to every stage-level run, about 13% of its CPU time.
+
+Settling was checked at ss_hot and ss_cold on both attempts and stayed inside 0.4 mV. The figures are given in the following table (mV), where the column before the attempts is from the CI sign-off run.
+
+| Case | Before | Attempt 2 | Attempt 3 |
+|---|---|---|---|
+| ss_hot, 40 MS/s | 0.014 | 0.017 | 0.017 |
+| ss_cold, 40 MS/s | 0.038 | 0.041 | 0.041 |
+| ss_hot, 50 MS/s | 0.370 | 0.369 | 0.374 |
+| ss_cold, 50 MS/s | 0.256 | 0.251 | 0.259 |
+
+With attempt 2 the core also passed the whole `signoff run signoff/thurs_core.toml` (trim step 0.0358%, bit coupling 0.0397 fF).
 
 ## Memory and cross-path trim effects from the interleaved trim arrays (open)
 
