@@ -20,7 +20,7 @@ With the kick capacitor at 10 um square, ck of the input bootstraps stayed above
 
 ## Offset difference from the summing-node switches
 
-Over the eight mismatch seeds at tt the offset between the paths reached 1.66 mV (seed 5), against 0.5 mV. When a path's summing-node switch closes for its amplify phase, its channel charge (about 26 fC for the 30 um device) is drawn from the path's summing-side plates and stays there for the whole phase, so any difference between the switches of the two paths is an offset. The kit draws a length error of 2 nm for each instance whatever its width, so one 30 um device with ng=8 varied its channel charge by about 1.5%. The seed 5 run with the mismatch of the four summing switches turned off gave 0.353 mV. The switches are now eight separate 2 um fingers, 16 um in all, which halves the charge and averages eight draws. Their resistance rose from about 120 ohm to 264 ohm at ss_cold, and the 40 MS/s settling error at ss_hot moved from 0.008 mV to 0.014 mV. Most of what is left comes from the core's bottom-plate switches. The bridge resets add under 0.02 mV (thurs_core layout notes, section Offset difference from the bottom-plate switches, which also shows that the seed 5 run above changed the draws of other devices).
+Over the eight mismatch seeds at tt the offset between the paths reached 1.66 mV (seed 5), against 0.5 mV. When a path's summing-node switch closes for its amplify phase, its channel charge (about 26 fC for the 30 um device) is drawn from the path's summing-side plates and stays there for the whole phase, so any difference between the switches of the two paths is an offset. The kit draws a length error of 2 nm for each instance whatever its width, so one 30 um device with ng=8 varied its channel charge by about 1.5%. The seed 5 run with the mismatch of the four summing switches turned off gave 0.353 mV. The switches are now eight separate 2 um fingers, 16 um in all, which halves the charge and averages eight draws. Their resistance rose from about 120 ohm to 264 ohm at ss_cold, and the 40 MS/s settling error at ss_hot moved from 0.008 mV to 0.014 mV. On seeds 1 and 3 most of what is left comes from the core's bottom-plate switches. The bridge resets add under 0.02 mV (thurs_core layout notes, section Offset difference from the bottom-plate switches, which also shows that the seed 5 run above changed the draws of other devices).
 
 ## Flip bootstrap latch at power-up
 
