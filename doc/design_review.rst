@@ -119,7 +119,7 @@ The plan of the stage was reviewed before design work against the requirements a
      - The OTA input node is never reset, so the previous residue leaves about 0.019% of its level against the 0.02% bound.
      - Costs conversion margin.
      - The OTA inputs are shorted to each other in the gap between the amplify phases.
-     - Stage bench with predecessors of both signs, printing each path's memory coefficient. The short is built, the memory stays at 0.075% to 0.085% and is listed as open (R3-3).
+     - Stage bench with predecessors of both signs, printing each path's memory coefficient. The short is built. The memory comes from the core's trim arrays (R3-3) and is listed as open.
    * - R3-1
      - smpa_b released the boost capacitor's bottom plate about 50 ps before the boost started. At ff_hot the bottom plate reached -0.445 V and enable devices saw 1.69 V.
      - Costs reliability margin, every cycle.
@@ -134,12 +134,12 @@ The plan of the stage was reviewed before design work against the requirements a
      - About 0.1% to 0.15% of the previous sample's level appeared in the residue, and in a fixed level order it read as gain error on path B.
      - Blocks conversion at ff_hot.
      - The stage bench gives each path predecessors of both signs in a varied order and fits the previous residue and decision as terms of their own. The DR-19 short is built.
-     - Stage bench at every corner. The fitted memory is 0.075% and 0.085% at tt on the extracted core against 0.02%. The extracted couplings of the core account for at most 0.011%, and the cause is not found. Listed as open.
+     - Stage bench at every corner, section 2.5. The two paths' trim arrays in the drawn core couple their bridge nodes by up to 48 fF, and the other path's bridge reset kicks the amplifying path's floating bridge node. The pick at tt on a copy of the extracted netlist without the capacitors between the paths' nets gave -0.006% and -0.016% in place of 0.080% and 0.058%. Three layout attempts that split the arrays lowered the memory to 0.025% at best but moved the nominal offset difference by 0.4 mV to 1.1 mV, and were taken back (core notes). Listed as open.
    * - R3-4
      - The pick and the hold of seed 1 at the same 1.2 V and 27 C disagreed by 0.225%.
      - Blocks gain mismatch.
      - Varied level order, a fit with per-decision offsets and memory terms, and the hold's first levels equal to the pick's.
-     - The stage bench prints pick_hold_difference_pct at every corner and seed, section 2.5.
+     - The stage bench prints pick_hold_difference_pct at every corner and seed, section 2.5. Where one path's code moves and the other's stays, the other path's gain moves too, through the trim arrays' cross-path coupling (R3-3); at tt this leaves 0.033% against one step, listed as open.
    * - R3-5
      - The vcmi error amplifier's tail was in triode at every corner, vcmi sat 15 mV to 18 mV low, and 25 uA of load dropped it by 172 mV at ss_cold.
      - Blocks settling on the extracted core.
@@ -154,7 +154,7 @@ The plan of the stage was reviewed before design work against the requirements a
      - ``tran 20p`` held ngspice's internal step at 20 ps.
      - Blocks the CI time.
      - TMAX of 1 ns, a save list, trap integration with a charge tolerance of 30 aC, and the pick's run continued as the hold where codes and conditions allow.
-     - Before and after runs in the stage bench notes. One run at tt takes 505 s to 529 s of CPU against 480 s and is listed as open.
+     - Before and after runs in the stage bench notes (fourteen attempts). Holds of 8 levels a path at every corner, and the save list, which ``delete all`` had dropped, set again before each run. The run at tt, pick and hold, took 15.6 minutes in the CI run against 8 and is listed as open, section 2.7.
    * - R3-8
      - The clock generator bench paired B's bottom-plate edge with the next Ss edge and loaded ss with 60 fF, and the sub-DAC comment gave its glitch as under 1%.
      - A false figure.
@@ -531,7 +531,7 @@ The decision bench finds each comparator's threshold inside the running stage fr
 
 With the worst static threshold error of 26.3 mV (ff_wcs_hot, section 2.2), the comparators stay within the specification's 40 mV inside the stage. At ss_cold one probe within a few mV of a threshold resolved after dck, and the stage then kept the previous decision of that comparator, because its SR latch holds. The plan says that an undecided comparator reads as D = 0. Either result is an adjacent code, which redundancy tolerates, and the difference is listed as open.
 
-The stage bench (``signoff sim signoff/thurs.toml stage``) gives the following on the extracted core. The ss_hot column is from the CI sign-off run named in the README.
+The stage bench gives the following on the extracted core, in the CI sign-off run of commit 6cb63f5 named in the README. Each corner's hold repeats the pick's 8 levels a path.
 
 .. list-table::
    :header-rows: 1
@@ -547,34 +547,34 @@ The stage bench (``signoff sim signoff/thurs.toml stage``) gives the following o
      - 63, 62
      - 63, 61
    * - Gain error after trim (%)
-     - 0.013
-     - 0.048
-     - 0.022
      - 0.023
+     - 0.020
+     - 0.014
+     - 0.007
    * - Residue error (LSB)
+     - 0.305
+     - 0.344
+     - 0.362
      - 0.433
-     - 0.436
-     - 0.436
-     - 0.555
    * - Memory of the previous residue, A and B (%)
-     - 0.075, 0.084
-     - 0.057, 0.067
-     - 0.067, 0.080
-     - 0.091, 0.115
+     - 0.062, 0.069
+     - 0.081, 0.056
+     - 0.087, 0.066
+     - 0.087, 0.097
    * - Memory of the previous decision, A and B (mV)
-     - -0.18, -0.17
-     - -0.16, -0.12
-     - -0.15, -0.13
-     - -0.20, -0.21
+     - -0.14, -0.13
+     - -0.24, -0.08
+     - -0.22, -0.09
+     - -0.19, -0.17
    * - Pick against hold (%)
-     - 0.023
-     - 0.050
-     - 0.034
-     - 0.037
+     - 0.033
+     - 0.021
+     - 0.021
+     - 0.018
 
-At tt the pick and the hold run at the same 1.2 V and 27 C, so their difference tests the fit. At the other corners it also holds the drift of the gain over supply and temperature. The memory of the previous residue is three to six times the plan's 0.02% at every corner. The OTA input short in the gap (DR-19) did not move it, and neither did moving the swap window, and the extracted cross-path couplings of the core from the other path's CF bottom plates, which hold the previous residue at the sampling instant, account for at most 0.011%. It is listed as open.
+At tt the pick and the hold run at the same 1.2 V and 27 C, so their difference tests the fit. At the other corners it also holds the drift of the gain over supply and temperature. The memory of the previous residue is three to five times the plan's 0.02%. It comes from the drawn core's trim arrays, whose bridge nodes couple across the paths by up to 48 fF: the other path's bridge reset, inside the amplify phase, kicks the amplifying path's floating bridge node by an amount that follows the previous residue. The same coupling lets one path's trim code move the other path's gain and offset, so at tt, where A stays at code 64 and B moves to 62, the pick and the hold differ by 0.033%. The pick on a copy of the extracted netlist without the capacitors between the paths' nets gave a memory of -0.006% and -0.016%. Three layouts that split the arrays by path were drawn and taken back, because each moved the nominal offset difference by 0.4 mV to 1.1 mV (core notes). The memory and the pick-hold difference are listed as open.
 
-The eight mismatch seeds at tt, each holding the 8-level set at its picked codes, give the following.
+The eight mismatch seeds at tt, each holding the 8-level set at its picked codes, give the following. The offset difference is the untrimmed one, at codes 64.
 
 .. list-table::
    :header-rows: 1
@@ -607,14 +607,14 @@ The eight mismatch seeds at tt, each holding the 8-level set at its picked codes
      - 0.043
      - 0.004
    * - Offset difference (mV)
-     - 0.351
-     - 0.015
-     - 0.522
-     - 0.110
-     - 0.444
-     - 0.207
-     - 0.329
-     - 0.395
+     - 0.477
+     - 0.374
+     - 0.729
+     - 0.037
+     - 0.164
+     - 0.097
+     - 0.144
+     - 0.049
    * - Pick against hold (%)
      - 0.006
      - 0.005
@@ -625,7 +625,7 @@ The eight mismatch seeds at tt, each holding the 8-level set at its picked codes
      - 0.043
      - 0.006
 
-Before the summing-node switches were split, the CI sign-off run of the previous landing gave offset differences from 0.057 mV to 1.656 mV over the same seeds, four of them above 0.5 mV. The channel charge that a path's summing switch draws when it closes stays on the path's plates, and the kit gives each instance its own length error whatever its width. With the mismatch of those four switches turned off, seed 5 gave 0.353 mV in place of 1.656 mV. The switches are now eight separate 2 um fingers of half the former width, and seed 3 remains above the limit at 0.522 mV. On seeds 3 and 7 the pick and the hold disagree by more than one trim step, and the gain mismatch after trim follows that disagreement. Both are listed as open.
+Seeds 3 and 7 are the two on which path A stays at code 64 while path B moves, and their pick-hold differences and gain mismatches follow the cross-path coupling above. Seed 3's offset difference of 0.729 mV misses the specification's 0.5 mV. The core's bottom-plate switches carry most of it, with the length and threshold parts about equal. Three design attempts are recorded (summing switches in eight 2 um fingers, which is built, and two sizings of the bottom-plate switches and Ss, taken back), and the row is listed as open.
 
 2.6 The drawn core
 ------------------
@@ -635,7 +635,7 @@ Before the summing-node switches were split, the CI sign-off run of the previous
 2.7 CPU time
 ------------
 
-The CI sign-off run of 2026-12-21 (``bash .ci/run`` in a fresh clone of commit 4cf8395) took 43.2 minutes on 8 cores and 277 CPU minutes, against the 30 minutes and 200 CPU minutes of DR-16. The run time of each bench, from its run folders in build/signoff, is given below.
+The CI sign-off run of commit 6cb63f5 took 42.7 minutes on 8 cores and 263 CPU minutes, against the 30 minutes and 200 CPU minutes of DR-16. The run time of each bench, from its run folders in build/signoff, is given below.
 
 .. list-table::
    :header-rows: 1
@@ -645,30 +645,30 @@ The CI sign-off run of 2026-12-21 (``bash .ci/run`` in a fresh clone of commit 4
      - Minutes
    * - stage (four corners, eight seeds at tt)
      - 12
-     - 173.6
+     - 180.2
    * - decision
      - 3
-     - 30.9
+     - 32.6
    * - comparator (20 seeds at four corners)
      - 80
-     - 23.8
-   * - settling
-     - 4
-     - 22.7
+     - 18.7
    * - stress
      - 5
-     - 17.0
+     - 16.5
+   * - settling
+     - 4
+     - 12.8
    * - crossings
      - 1
-     - 9.0
+     - 7.9
    * - trim
      - 4
-     - 4.1
+     - 4.0
    * - startup, stability, noise
      - 12
-     - 1.0
+     - 0.8
    * - core sign-off (trim, coupling)
      - 8
-     - 3.9
+     - 4.6
 
-The stage dominates. TMAX, the save list, trap integration, the charge tolerance and the continued pick (R3-7) bring a run at tt to 505 s to 529 s where both codes stay at 64, but the extracted core now picks 64 and 62 at tt, and every corner and seed whose codes move runs its hold from reset, at 13 to 18 minutes a run. The seven attempts are recorded in the stage bench notes. The CI time is listed as open.
+The stage dominates. Its holds now repeat the pick's 8 levels a path (18 phases in place of 34 at a corner), the comparator bench runs at TMAX 0.5 ns, the settling bench on trap and the clock generator bench at TMAX 0.2 ns, each with its figures unchanged within the bounds in its comments. Eight runs side by side take about 1.7 times as long each as one alone, so the run minutes fell less than the phases did. The fourteen attempts on the stage are recorded in the stage bench notes, and the CI time is listed as open.

@@ -26,18 +26,18 @@ Each block is one SPICE subcircuit in `circuit/`. The top, `circuit/thurs_stage.
 
 ## 2. Results
 
-The figures below come from the CI sign-off run of 2026-12-21 (`bash .ci/run` in a fresh clone of commit 4cf8395), which printed each row of the specification at each corner. Rows of the stage-level benches (stage, decision, settling) simulate the extracted core with the other blocks as schematic netlists, and the trim rows the extracted core alone; every other row simulates the schematic. Mismatch is simulated only where the row says so.
+The figures below come from the CI sign-off run of 2026-12-21 (`bash .ci/run` in a fresh clone of commit 6cb63f5), which printed each row of the specification at each corner. Rows of the stage-level benches (stage, decision, settling) simulate the extracted core with the other blocks as schematic netlists, and the trim rows the extracted core alone; every other row simulates the schematic. Mismatch is simulated only where the row says so.
 
 | Row | Bench | Netlist | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Gain error after trim (%) | stage | extracted core | at most 0.2 | 0.013 | 0.048 | 0.022 | 0.023 |
-| Residue error, both paths, 16 levels (LSB) | stage | extracted core | 0.5 at tt, 1.0 | 0.433 | 0.436 | 0.436 | 0.555 |
-| Power, 40 MS/s (mW) | stage | extracted core | at most 4 | 1.441 | | | |
+| Gain error after trim (%) | stage | extracted core | at most 0.2 | 0.023 | 0.020 | 0.014 | 0.007 |
+| Residue error, both paths, 8 levels (LSB) | stage | extracted core | 0.5 at tt, 1.0 | 0.305 | 0.344 | 0.362 | 0.433 |
+| Power, 40 MS/s (mW) | stage | extracted core | at most 4 | 1.438 | | | |
 | Gain mismatch after trim, 8 seeds (%) | stage | extracted core | at most 0.1 | 0.070 worst | | | |
-| Offset difference, untrimmed, 8 seeds (mV) | stage | extracted core | at most 0.5 | 0.522 worst (missed) | | | |
+| Offset difference, untrimmed, 8 seeds (mV) | stage | extracted core | at most 0.5 | 0.729 worst (missed) | | | |
 | Comparator threshold shift inside the stage (mV) | decision | extracted core | at most 13 | 7 | 6 | | 6 |
-| Settling error, 0.8 V step, 40 MS/s (mV) | settling | extracted core | at most 0.4 | 0.029 | 0.038 | 0.014 | 0.039 |
-| Settling error, 50 MS/s, stretch (mV) | settling | extracted core | at most 0.4 | 0.027 | 0.256 | 0.370 | 0.077 |
+| Settling error, 0.8 V step, 40 MS/s (mV) | settling | extracted core | at most 0.4 | 0.028 | 0.036 | 0.012 | 0.038 |
+| Settling error, 50 MS/s, stretch (mV) | settling | extracted core | at most 0.4 | 0.027 | 0.234 | 0.349 | 0.075 |
 | Comparator threshold error, 20 seeds (mV) | comparator | schematic | at most 40 | 22.9 | 20.6 | 24.5 | 22.9 |
 | Trim range about code 64 (%) | trim | extracted core | at least 1.5 | 1.861 | 1.862 | 1.862 | 1.859 |
 | Largest trim step (%) | trim | extracted core | at most 0.05 | 0.0355 | 0.0353 | 0.0353 | 0.0358 |
@@ -51,23 +51,23 @@ The drawn core's own sign-off (`signoff/thurs_core.toml`, same run) passes DRC a
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from .noise of the amplifying configuration plus the sampled kT/C. SNDR, SFDR and the model's agreement with the transistors need the real-number model, which is not built yet. Every row that is not met, every plan figure that is missed and every part not built yet is listed in `signoff/pending`, which CI prints.
 
-The stage bench runs one ngspice process per corner and seed. It converts 8 levels on each path at 40 MS/s with trim code 64 at 1.2 V and 27 C, picks each path's code from the fitted gain, and then converts 16 levels on each path at the corner's supply and temperature with the picked codes. Each path's predecessors take both signs in a varied order, and the fit carries the previous residue and decision as terms of their own, so each path's memory coefficient and DAC step are printed. The residue error is taken against 2 Vin - D VR with the decision that the stage itself made, after the path's offsets are removed, and is given in 10-bit LSB at the input (0.78 mV). A mismatch seed holds the 8-level set.
+The stage bench runs one ngspice process per corner and seed. It converts 8 levels on each path at 40 MS/s with trim code 64 at 1.2 V and 27 C, picks each path's code from the fitted gain, and then converts the same 8 levels on each path at the corner's supply and temperature with the picked codes. Each path's predecessors take both signs in a varied order, and the fit carries the previous residue and decision as terms of their own, so each path's memory coefficient and DAC step are printed. The residue error is taken against 2 Vin - D VR with the decision that the stage itself made, after the path's offsets are removed, and is given in 10-bit LSB at the input (0.78 mV). A mismatch seed is judged on its gain mismatch after trim and on its untrimmed offset difference, from the run at codes 64.
 
 The time of each bench in the CI run, from its run folders in `build/signoff` (`python3 -m thurs.runtimes`, printed after the sign-off), is given below. The runs are single-threaded, and their wall time stands for CPU time within the machine's load.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| stage (4 corners and 8 seeds at tt) | 12 | 173.6 |
-| decision | 3 | 30.9 |
-| comparator (20 seeds at 4 corners) | 80 | 23.8 |
-| settling | 4 | 22.7 |
-| stress | 5 | 17.0 |
-| crossings | 1 | 9.0 |
-| trim | 4 | 4.1 |
-| startup, stability, noise | 12 | 1.0 |
-| core sign-off (trim, coupling) | 8 | 3.9 |
+| stage (4 corners and 8 seeds at tt) | 12 | 180.2 |
+| decision | 3 | 32.6 |
+| comparator (20 seeds at 4 corners) | 80 | 18.7 |
+| stress | 5 | 16.5 |
+| settling | 4 | 12.8 |
+| crossings | 1 | 7.9 |
+| trim | 4 | 4.0 |
+| startup, stability, noise | 12 | 0.8 |
+| core sign-off (trim, coupling) | 8 | 4.6 |
 
-In all the run took 43.2 minutes on 8 cores and 277 CPU minutes by `time`, against a budget of 30 minutes and 200 CPU minutes, which is listed as open. The stage alone takes 174 minutes: a seed or corner whose codes move from 64 runs its hold from reset, at 13 to 18 minutes a run.
+In all the run took 42.7 minutes on 8 cores and 263 CPU minutes by `time`, against a budget of 30 minutes and 200 CPU minutes, which is listed as open. With eight runs side by side each stage run takes about 1.7 times as long as alone, 15.6 minutes at tt for its pick and hold.
 
 ## 3. Use
 

@@ -78,5 +78,7 @@ The hold at every corner and seed now repeats the pick's 8 levels a path in the 
 
 Attempt 11 (reltol 2e-4) was tried on the whole bench: `signoff sim signoff/thurs.toml stage --corner tt --samples 8 -j 5` took 77.0 minutes for its nine runs by the run folders' times, with five runs sharing the machine, 12.4 minutes for the nominal run (codes 64 and 62, pick and hold) and about 8 minutes for each seed with a 10-phase hold. Against the same plan at reltol 1e-4 it moved the offset difference of seed 2 by 34 uV (0.340 mV against 0.374 mV) and the gain mismatch of seed 1 by 0.005%, so reltol stays at 1e-4.
 
+Every stage run used to save every node. The save list was sent once at the start of the session, and the `delete all` that each run sends to clear old stop points also drops it. The list is now sent after `delete all`, and a run at tt printed the same figures to the last digit. In the CI sign-off run of commit 6cb63f5 the stage's 12 runs took 180.2 minutes of run time, the run at tt 15.6 minutes for its 36 phases, or 26 s a phase against about 15 s for one run alone (section 1), because eight runs shared the machine.
+
 Attempt 14 gave a seed a hold of only the pick's first 4 levels a path, and took each path's gain after trim as the pick's gain plus the gain change fitted to the residue moves, sample by sample, with the DAC step moving in proportion. On seed 3, whose path B moved from code 64 to 63 while path A stayed at 64, the moves did not fit (0.13 mV and 0.15 mV of misfit), because path B's code also moves path A through the trim arrays' cross-path coupling (core notes). A full 8-level hold of the same seed gave gain changes of 0.066% and 0.046% where the short fit gave 0.021% and 0.031%, and a gain mismatch after trim of 0.075% against 0.045%. The seeds therefore hold the whole plan again.
 
