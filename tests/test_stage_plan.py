@@ -227,3 +227,14 @@ def test_transient_covers_every_read_and_the_power_window():
     power_end = float(commands[-1].split("to=")[1][:-1])
     assert power_end == pytest.approx(stage.edge_ns(18))
     assert max(times) < power_end < stop <= power_end + 0.1 + 1e-9
+
+
+def test_save_list_follows_delete_all_before_every_run(monkeypatch, tmp_path):
+    # delete all drops the save list, and a run without it saves every node
+    sent = run_with(monkeypatch, tmp_path, 0.063)
+    runs = [i for i, line in enumerate(sent) if line.startswith("tran ")]
+    assert len(runs) == 2
+    for index in runs:
+        before = sent[:index]
+        assert before[-1] == stage.SAVED
+        assert max(i for i, line in enumerate(before) if line == "delete all") < len(before) - 1
