@@ -63,3 +63,21 @@ crossings: layout
 	        signoff sim $(REVIEW) $$bench --corner $$corner --out build/crossings/$${bench}_$$corner || exit 1; \
 	    done; \
 	done
+
+# Real-number model, run on the typical parameter file or on PARAMS into OUT
+MODEL_SOURCES := model/thurs_model_params.sv model/thurs_stage_model.sv \
+                 model/thurs_backend_model.sv model/thurs_adc_model.sv model/thurs_model_tb.sv
+MODEL_VVP     := build/model/thurs_model.vvp
+
+.PHONY: model model-run
+
+$(MODEL_VVP): $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+model: $(MODEL_VVP)
+	vvp -n $(MODEL_VVP) +params=tests/cases/model_typical.txt +out=build/model/typical.txt
+
+model-run: $(MODEL_VVP)
+	@test -n "$(PARAMS)" -a -n "$(OUT)" || { echo "model-run: give PARAMS=file and OUT=file"; exit 1; }
+	vvp -n $(MODEL_VVP) +params=$(PARAMS) +out=$(OUT)
