@@ -1,6 +1,8 @@
 // ---------------------------------------------------------------
 // thurs_adc_model.sv   THURS stage with ideal back end, 10-bit word
 // ---------------------------------------------------------------
+`timescale 1ns / 1fs
+
 module thurs_adc_model (
     input  logic       clk,
     input  logic       rst_n,

@@ -1,6 +1,8 @@
 // ---------------------------------------------------------------
 // thurs_backend_model.sv   ideal 9-bit back end
 // ---------------------------------------------------------------
+`timescale 1ns / 1fs
+
 module thurs_backend_model (
     input  logic       clk,
     input  logic       rst_n,

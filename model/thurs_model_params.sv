@@ -1,6 +1,8 @@
 // ---------------------------------------------------------------
 // thurs_model_params.sv   parameter file reader of the model
 // ---------------------------------------------------------------
+`timescale 1ns / 1fs
+
 package thurs_model_params;
 
   localparam int BUCKETS = 4096;

@@ -118,18 +118,20 @@ module thurs_model_tb;
     end
     rst_n = 1'b1;
 
-    // Edge count gives the back end the last sample
+    // One edge more than samples, so the back end converts the last one
     for (int n = 0; n <= count; n++) begin
       drive(n);
       #(half) clk = 1'b1;
       #(half / 2);
+      if (sample_path != n % 2 || backend_valid != (n > 0))
+        $fatal(1, "model: outputs out of step at edge %0d", n);
       if (n < count) begin
         vin_at[n]      = vin;
         sampled_at[n]  = dut.stage.sampled;
         decision_at[n] = decision[1] ? 1 : (decision[0] ? -1 : 0);
       end
       if (n > 0) begin
-        if (!backend_valid || backend_path != (n - 1) % 2)
+        if (backend_path != (n - 1) % 2)
           $fatal(1, "model: back end out of step at edge %0d", n);
         $fwrite(out, "%0d %0d %.9g %.9g %0d %.9g %0d %0d\n", n - 1, backend_path, vin_at[n - 1],
                 sampled_at[n - 1], decision_at[n - 1], residue, backend, code);

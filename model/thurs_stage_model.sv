@@ -1,6 +1,8 @@
 // ---------------------------------------------------------------
 // thurs_stage_model.sv   double-sampled 1.5-bit stage, real-number model
 // ---------------------------------------------------------------
+`timescale 1ns / 1fs
+
 module thurs_stage_model (
     input  logic       clk,
     input  logic       rst_n,
