@@ -64,7 +64,7 @@ crossings: layout
 	    done; \
 	done
 
-# Real-number model, run on the typical parameter file or on PARAMS into OUT
+# Real-number model on the typical case, or on any, e.g. make model-run PARAMS=case.txt OUT=out.txt
 MODEL_SOURCES := model/thurs_model_params.sv model/thurs_stage_model.sv \
                  model/thurs_backend_model.sv model/thurs_adc_model.sv model/thurs_model_tb.sv
 MODEL_VVP     := build/model/thurs_model.vvp

@@ -13,7 +13,7 @@ module thurs_adc_model (
     output logic       sample_path,
     output logic [1:0] decision,
     output logic       backend_valid,
-    output logic       backend_path,
+    output logic       backend_path = 1'b0,
     output logic [8:0] backend,
     output real        residue,
     output logic [9:0] code
@@ -22,7 +22,7 @@ module thurs_adc_model (
   real        sampled;
   real        amplified;
   logic       amplified_valid;
-  logic [1:0] backend_decision;
+  logic [1:0] backend_decision = 2'b00;
 
   thurs_stage_model stage (
       .clk           (clk),

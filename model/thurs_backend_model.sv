@@ -3,14 +3,16 @@
 // ---------------------------------------------------------------
 `timescale 1ns / 1fs
 
+// Outputs start at their reset values, because a bench that holds rst_n low
+// from time 0 gives the asynchronous reset no edge.
 module thurs_backend_model (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       sample_valid,
     input  real        sample,
-    output logic       valid,
-    output real        held,
-    output logic [8:0] code
+    output logic       valid = 1'b0,
+    output real        held  = 0.0,
+    output logic [8:0] code  = 9'd0
 );
 
   real lsb;

@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------
 `timescale 1ns / 1fs
 
+// Outputs start at their reset values, because a bench that holds rst_n low
+// from time 0 gives the asynchronous reset no edge.
 module thurs_stage_model (
     input  logic       clk,
     input  logic       rst_n,
@@ -10,11 +12,11 @@ module thurs_stage_model (
     input  real        vin_slope,
     input  logic [6:0] trim_a,
     input  logic [6:0] trim_b,
-    output logic       sample_path,
-    output logic [1:0] decision,
-    output real        sampled,
-    output real        residue,
-    output logic       residue_valid
+    output logic       sample_path   = 1'b0,
+    output logic [1:0] decision      = 2'b00,
+    output real        sampled       = 0.0,
+    output real        residue       = 0.0,
+    output logic       residue_valid = 1'b0
 );
 
   // ---------------------------------------------------------------
@@ -68,17 +70,21 @@ module thurs_stage_model (
     return (real'(draw) + 2147483648.5) / 4294967296.0;
   endfunction
 
+  localparam real PI = 3.14159265358979323846;
+
   function automatic real gaussian();
     real radius, angle;
     radius = $sqrt(-2.0 * $ln(uniform()));
-    angle  = 2.0 * 3.14159265358979323846 * uniform();
+    angle  = 2.0 * PI * uniform();
     return radius * $cos(angle);
   endfunction
 
   // ---------------------------------------------------------------
   // OTA settling
   // ---------------------------------------------------------------
-  // Error left by the closed-loop two-pole step response, as a fraction of the step
+  // Error left by the closed-loop two-pole step response, as a fraction of the
+  // step. Within 1e-6 of zeta = 1 the critically damped form is taken, because
+  // the other two divide by zero there.
   function automatic real step_error(real t);
     real damped, root, fast, slow;
     if (zeta < 1.0 - 1e-6) begin
@@ -94,8 +100,9 @@ module thurs_stage_model (
     return $exp(-wn * t) * (1.0 + wn * t);
   endfunction
 
-  // The output slews until the step left is below slew / (2 zeta wn), the
-  // largest step the loop follows linearly, then settles linearly from there.
+  // The output slews until the step left is below slew / (2 zeta wn). The
+  // two-pole response then settles the rest as a fresh step, so the speed of
+  // the output at the hand-over is ignored.
   function automatic real settle(real start, real target);
     real step, size, direction, linear_step, slewing;
     step        = target - start;
@@ -137,7 +144,7 @@ module thurs_stage_model (
       path = next_path;
       trim = path ? trim_b : trim_a;
       if ($isunknown(trim))
-        $fatal(1, "model: trim code of path %s is unknown at %t", path ? "B" : "A", $realtime);
+        $fatal(1, "model: trim code of path %s is unknown at %0.3f ns", path ? "B" : "A", $realtime);
 
       tau          = (ron0 + ron1 * vin + ron2 * vin * vin) * csample;
       input_sample = vin - tau * vin_slope + noise_rms * gaussian();
