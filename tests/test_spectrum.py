@@ -133,7 +133,8 @@ def test_harmonics_fold_into_the_first_zone():
     levels = {2: -70.0, 3: -64.0, 4: -80.0, 5: -75.0}
     record = sine(carrier=carrier)
     for order, level in levels.items():
-        record = record + sine(AMPLITUDE * 10 ** (level / 20), carrier=order * carrier % POINTS, phase=0.1 * order)
+        amplitude = AMPLITUDE * 10 ** (level / 20)
+        record = record + sine(amplitude, carrier=order * carrier % POINTS, phase=0.1 * order)
     result = coherent_spectrum(record, FS, fin(carrier), volts=True)
     assert [result.harmonics[order].bin for order in levels] == [2002, 1093, 92, 909]
     for order, level in levels.items():

@@ -115,17 +115,19 @@ def coherent_spectrum(record, fs, fin, volts=False, lsb_v=LSB_V):
     power[0] = 0.0
 
     # the tone must be the largest line and must not leak
-    if int(np.argmax(power)) != carrier:
-        raise MeasurementError(f"largest line at bin {int(np.argmax(power))}, the tone is expected at bin {carrier}")
+    largest = int(np.argmax(power))
+    if largest != carrier:
+        raise MeasurementError(f"largest line at bin {largest}, the tone is expected at bin {carrier}")
     signal = power[carrier]
     named = {"nyquist": points // 2, "image": points // 2 - carrier}
     named.update({order: folded_bin(order * carrier, points) for order in HARMONICS})
-    neighbours = [carrier + offset for offset in range(-LEAKAGE_SPAN, LEAKAGE_SPAN + 1)
-                  if offset and 0 < carrier + offset <= points // 2 and carrier + offset not in named.values()]
+    neighbours = [index for index in range(carrier - LEAKAGE_SPAN, carrier + LEAKAGE_SPAN + 1)
+                  if index != carrier and 0 < index <= points // 2 and index not in named.values()]
     leakage = max((power[index] for index in neighbours), default=0.0)
     limit = max(signal * 10 ** (LEAKAGE_DBC / 10), 0.5 * (LEAKAGE_FLOOR_LSB * lsb_v) ** 2)
     if leakage > limit:
-        raise MeasurementError(f"{decibels(leakage / signal):.1f} dBc beside the tone, the record is not coherent")
+        raise MeasurementError(f"{decibels(leakage / signal):.1f} dBc beside the tone, "
+                               "the record is not coherent")
 
     # named tones
     tones = {name: Tone(index, math.sqrt(power[index]), decibels(power[index] / signal))
