@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from thurs.ngspice import Session, check_log, read_values  # noqa: E402
 from thurs.residue import (MeasurementError, Sample, decision_from_bits, fit_paths,  # noqa: E402
-                           pair_figures, pick_code, pick_hold_differences, stage_figures)
+                           pair_figures, pick_hold_differences, stage_figures)
+from thurs.trim import ramped_record, trim_codes  # noqa: E402
 
 # ---------------------------------------------------------------
 # Timing and levels
@@ -164,9 +165,10 @@ def start_commands(codes, supply, temperature):
     return alter + [f"alterparam vdd={supply}", "reset", f"option temp={temperature}", "delete all", SAVED]
 
 
-def simulate(session, plan, tag, codes, supply, temperature):
-    """One run from reset at fixed trim codes."""
+def simulate(session, plan, tag, codes, supply, temperature, extra=((), ())):
+    """One run from reset at fixed trim codes, with any extra measures and their names."""
     commands, names = measure_commands(plan, tag)
+    commands, names = commands + list(extra[0]), names + list(extra[1])
     text = session.command(start_commands(codes, supply, temperature) + [transient(plan)] + commands)
     check_log(text)
     values = read_values(text, names)
@@ -198,8 +200,13 @@ def run(folder, corner_vdd, corner_temp, seeded):
         session.command(["set num_threads=1"])
         pick, pick_values = simulate(session, plan, "p", middle, PICK_VDD, PICK_TEMP)
         pick_fits = fit_paths(pick)
-        codes = tuple(pick_code(pick_fits[path], TRIM_STEP_PCT) for path in ("a", "b"))
+        picks = trim_codes(ramped_record([(s.path, s.vin, s.decision, s.residue) for s in pick]),
+                           TRIM_STEP_PCT, memory=True)
+        codes = (picks["a"].code, picks["b"].code)
         print_fits(pick_fits, "pick_")
+        for path, trim in picks.items():
+            print(f"trim_gain_error_{path}_pct = {trim.gain_error_pct:.4f}")
+            print(f"trim_misfit_{path}_lsb = {trim.worst_misfit_lsb:.3f}")
         print(f"trim_code_a = {codes[0]}")
         print(f"trim_code_b = {codes[1]}")
 

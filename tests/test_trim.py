@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from thurs.residue import MeasurementError
-from thurs.trim import BACKEND_LSB_V, Conversion, backend_records, trim_codes
+from thurs.trim import BACKEND_LSB_V, Conversion, backend_records, ramped_record, trim_codes
 
 LEVELS = np.linspace(-0.35, 0.35, 16)
 STEPS = 64
@@ -237,3 +237,13 @@ def test_empty_or_garbled_record_fails(records):
 def test_bad_trim_step_fails(step):
     with pytest.raises(MeasurementError):
         trim_codes(path_records("a") + path_records("b"), step_pct=step)
+
+
+def test_ramped_record_repeats_the_sequence_once_a_step():
+    samples = [("a", 0.2, 0, 0.4), ("b", -0.3, -1, -0.2), ("a", 0.3, 1, 0.2)]
+    record = ramped_record(samples, steps=4)
+    assert len(record) == 12
+    assert [conversion.path for conversion in record[:3]] == ["a", "b", "a"]
+    assert [conversion.level for conversion in record[::3]] == pytest.approx(
+        [0.2 + step * BACKEND_LSB_V / 8 for step in range(4)])
+    assert record[4].decision == -1 and record[4].level > -0.3

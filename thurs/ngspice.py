@@ -37,9 +37,16 @@ def check_log(text):
             raise MeasurementError(f"ngspice reported: {line.strip()}")
 
 
-def block_deck(bench_path, header, netlist, root, folder):
-    """A plain block deck with the sign-off's header and netlist included after its title."""
+def block_deck(bench_path, header, netlist, root, folder, edits=()):
+    """A plain block deck with the sign-off's header and netlist included after its title.
+
+    Each edit replaces one exact line of the bench, which must be there once.
+    """
     body = Path(bench_path).read_text().splitlines()
+    for old, new in edits:
+        if body.count(old) != 1:
+            raise MeasurementError(f"{Path(bench_path).name}: line to edit not found once: {old}")
+        body[body.index(old)] = new
     lines = [body[0], f".include {header}", f".include {netlist}"]
     lines += [line.replace("$ROOT", str(root)) for line in body[1:]]
     deck = Path(folder) / Path(bench_path).name

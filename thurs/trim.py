@@ -184,3 +184,13 @@ def trim_codes(conversions, step_pct=TRIM_STEP_PCT, memory=False):
         results[path] = fit_path(levels[keep], decisions[keep], codes[keep],
                                  previous[keep] if memory else None, step_pct)
     return results
+
+
+def ramped_record(samples, steps=64):
+    """Back-end conversions of a level sequence, repeated once for each step of the ramp.
+
+    samples holds (path, level, decision, residue) in the order they were
+    converted, so that each conversion keeps its predecessor in every pass.
+    """
+    ramps = [backend_records(path, level, decision, residue, steps) for path, level, decision, residue in samples]
+    return [ramp[step] for step in range(steps) for ramp in ramps]
