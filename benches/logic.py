@@ -11,12 +11,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 RTL    = sorted((ROOT / "rtl").glob("*.sv"))
-MODEL  = ROOT / "model" / "thurs_adc_model.sv"
+MODEL  = [ROOT / "model" / f"{name}.sv"
+          for name in ("thurs_model_params", "thurs_stage_model", "thurs_backend_model", "thurs_adc_model")]
 PARAMS = ROOT / "benches" / "logic_params.txt"
 
 # Each testbench is compiled ahead of the RTL, whose modules then take its timescale
 RUNS = (
-    ("bench", "thurs_logic_tb",       [ROOT / "benches" / "logic_tb.sv", MODEL, *RTL], ("failures",)),
+    ("bench", "thurs_logic_tb",       [ROOT / "benches" / "logic_tb.sv", *MODEL, *RTL], ("failures",)),
     ("reset", "thurs_logic_reset_tb", [ROOT / "benches" / "logic_reset_tb.sv", *RTL],  ("failures", "reset_unknowns")),
 )
 
