@@ -1,0 +1,7 @@
+# ---------------------------------------------------------------
+# fastroute.tcl   global routing layers and capacity
+# ---------------------------------------------------------------
+# A 30% capacity reduction on every layer spreads the global routes and
+# shortens detailed routing.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
