@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: test signoff pytest stage bench review crossings layout png
+.PHONY: test signoff pytest stage bench review crossings layout png logic flow
 
 test: pytest layout signoff
 
@@ -81,3 +81,10 @@ model: $(MODEL_VVP)
 model-run: $(MODEL_VVP)
 	@test -n "$(PARAMS)" -a -n "$(OUT)" || { echo "model-run: give PARAMS=file and OUT=file"; exit 1; }
 	vvp -n $(MODEL_VVP) +params=$(PARAMS) +out=$(OUT)
+
+# Logic bench and reset test in Icarus, and the logic's OpenROAD flow, outside sign-off
+logic:
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py
+
+flow:
+	SIGNOFF_DIR=build/flow $(PYTHON) benches/flow.py
