@@ -67,7 +67,7 @@ module thurs_logic_reset_tb;
         checks = checks + 1;
         if (found > 0) begin
             unknowns = unknowns + found;
-            if (unknowns <= MESSAGE_LIMIT) $display("UNKNOWN %0t ns, %s: %b", $time, when, outputs);
+            if (unknowns <= MESSAGE_LIMIT) $display("UNKNOWN %0t, %s: %b", $time, when, outputs);
         end
     endtask
 
@@ -76,7 +76,7 @@ module thurs_logic_reset_tb;
         if (trim_a !== 7'd64 || trim_b !== 7'd64 || trim_readback !== 7'd64
             || code !== 10'd0 || code_valid !== 1'b0 || code_path !== 1'b0) begin
             failures = failures + 1;
-            if (failures <= MESSAGE_LIMIT) $display("FAIL %0t ns: outputs in reset %b", $time, outputs);
+            if (failures <= MESSAGE_LIMIT) $display("FAIL %0t: outputs in reset %b", $time, outputs);
         end
     endtask
 
@@ -105,6 +105,7 @@ module thurs_logic_reset_tb;
     // rst_n at a random point of a running cycle, so the asynchronous path is
     // checked off the clock edge too.
     initial begin
+        $timeformat(-9, 1, " ns", 1);
         rst_n = 1'bx;
         drive_unknown();
         repeat (UNKNOWN_CYCLES) @(negedge clk);

@@ -92,7 +92,7 @@ module thurs_logic_tb;
 
     task automatic fail(input string message);
         failures = failures + 1;
-        if (failures <= MESSAGE_LIMIT) $display("FAIL %0t ns: %s", $time, message);
+        if (failures <= MESSAGE_LIMIT) $display("FAIL %0t: %s", $time, message);
     endtask
 
     // ---------------------------------------------------------------
@@ -123,6 +123,7 @@ module thurs_logic_tb;
     endtask
 
     initial begin
+        $timeformat(-9, 1, " ns", 1);
         // levels about both thresholds, mid-scale and beyond full scale
         levels[0]  =  0.0;      levels[1]  =  0.099;    levels[2]  =  0.101;
         levels[3]  = -0.099;    levels[4]  = -0.101;    levels[5]  =  0.2;
@@ -256,7 +257,7 @@ module thurs_logic_tb;
     // a trim code that moves away from a clock edge
     always @(trim_a or trim_b)
         if (rst_n === 1'b1 && edge_index >= 0 && $realtime != edge_time)
-            fail($sformatf("trim code moved %0t ns after a clock edge", $realtime - edge_time));
+            fail($sformatf("trim code moved %0.3f ns after a clock edge", $realtime - edge_time));
 
     // ---------------------------------------------------------------
     // Coverage and result
