@@ -2,6 +2,7 @@
 # model.py   runs the real-number model and reads its records
 # ---------------------------------------------------------------
 import math
+import numbers
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,9 +32,12 @@ def write_parameters(path, values):
     """One `name value` line each, in the order given."""
     lines = []
     for name, value in values.items():
-        if isinstance(value, float) and not math.isfinite(value):
-            raise MeasurementError(f"model parameter {name} is not finite")
-        lines.append(f"{name:<20} {value!r}" if isinstance(value, float) else f"{name:<20} {value}")
+        if isinstance(value, numbers.Integral) and not isinstance(value, bool):
+            lines.append(f"{name:<20} {int(value)}")
+        elif isinstance(value, numbers.Real) and math.isfinite(value):
+            lines.append(f"{name:<20} {float(value)!r}")
+        else:
+            raise MeasurementError(f"model parameter {name} is {value!r}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
