@@ -88,3 +88,12 @@ logic:
 
 flow:
 	SIGNOFF_DIR=build/flow $(PYTHON) benches/flow.py
+
+# The model over the eight mismatch seeds at tt, four at a time; each seed's
+# tone record and spectrum figures stay in its run folder
+SEED_JOBS ?= 4
+
+.PHONY: model-seeds
+
+model-seeds: layout
+	signoff sim signoff/thurs.toml model --corner tt --samples 8 -j $(SEED_JOBS) --out build/model_seeds
