@@ -32,6 +32,41 @@ SWITCH_EDITS = (
     ("tran 5p 42n", "tran 5p 42n 0 25p"),
 )
 SWITCH_LEVELS_V = (0.4, 0.5, 0.6, 0.7, 0.8)
+
+# The stability deck turned into a step of the amplifying configuration: its CS
+# plates are split by side and stepped by +-0.4 V through 50 ohm, so the OTA
+# must move its outputs by 0.8 V. The slew rate is the fastest slope between
+# 20% and 80% of the step, after the kick of the summing nodes. The
+# operating-point servos become 1 Tohm resistors, because a 1e15 H inductor
+# stops the transient at its first step.
+STEP_V = 0.8
+STEP_EDITS = (
+    ("xcsp   sump   dac    cap_cmim w=18u l=18u",
+     "xcsp   sump   dacp   cap_cmim w=18u l=18u\n"
+     f"vdacp  dacps  0      pulse(0.6 {0.6 + STEP_V / 2} 2n 50p 50p 30n 60n)\nrdacp  dacps  dacp   50"),
+    ("xcsn   sumn   dac    cap_cmim w=18u l=18u",
+     "xcsn   sumn   dacn   cap_cmim w=18u l=18u\n"
+     f"vdacn  dacns  0      pulse(0.6 {0.6 - STEP_V / 2} 2n 50p 50p 30n 60n)\nrdacn  dacns  dacn   50"),
+    ("ldcp   dcsp   sump   1e15", "rdcp   dcsp   sump   1e12"),
+    ("ldcn   dcsn   sumn   1e15", "rdcn   dcsn   sumn   1e12"),
+    ("ldcc   dccmc  xcmfb.cmc 1e15", "rdcc   dccmc  xcmfb.cmc 1e12"),
+    ("ldpa   dcp1a  xota.p1a  1e15", "rdpa   dcp1a  xota.p1a  1e12"),
+    ("ldpb   dcp1b  xota.p1b  1e15", "rdpb   dcp1b  xota.p1b  1e12"),
+    (".control", "\n".join([
+        ".control",
+        "set num_threads=1",
+        "save voutp voutn",
+        "tran 5p 16n 0 10p",
+        "let vstep = v(voutp) - v(voutn) - (v(voutp)[0] - v(voutn)[0])",
+        f"meas tran tstep20 when vstep = {-0.2 * STEP_V} fall = 1",
+        f"meas tran tstep80 when vstep = {-0.8 * STEP_V} fall = 1",
+        "let dstep = deriv(vstep)",
+        "meas tran fastest min dstep from = $&tstep20 to = $&tstep80",
+        "let slew_v_per_ns = -fastest * 1e-9",
+        'echo "slew_v_per_ns = $&slew_v_per_ns"',
+        "wrdata $inputdir/step.txt vstep",
+        "quit"])),
+)
 SWITCH_COMMON_V = 0.6
 
 
@@ -48,7 +83,7 @@ def block_run(folder, bench, names, edits=()):
 
 
 # ---------------------------------------------------------------
-# Gain, DAC step, offsets, memory and slew of each path
+# Gain, DAC step, offsets and memory of each path
 # ---------------------------------------------------------------
 def stage_parameters(folder, supply, temperature):
     """The stage bench's 8 levels a path at codes 64, at the corner's supply and temperature."""
@@ -58,8 +93,8 @@ def stage_parameters(folder, supply, temperature):
     session = Session(deck, folder / "stage_ngspice.log")
     try:
         session.command(["set num_threads=1"])
-        samples, values = stage.simulate(session, plan, "m", (stage.TRIM_MIDDLE, stage.TRIM_MIDDLE),
-                                         supply, temperature, extra=slew_commands(plan))
+        samples, _ = stage.simulate(session, plan, "m", (stage.TRIM_MIDDLE, stage.TRIM_MIDDLE),
+                                    supply, temperature)
     finally:
         status = session.close()
     if status != 0:
@@ -75,18 +110,7 @@ def stage_parameters(folder, supply, temperature):
         parameters[f"zero_offset_{path}"] = fit.zero_offset_v
         parameters[f"memory_{path}"] = fit.memory
         parameters[f"decision_memory_{path}"] = fit.decision_memory_v
-    parameters["slew"] = max(abs(values["mslewrise"]), abs(values["mslewfall"]))
     return parameters, samples
-
-
-def slew_commands(plan):
-    """Fastest output edges over the judged phases, both directions."""
-    judged = [step for step in plan if step[3]]
-    first, last = stage.edge_ns(judged[0][0]), stage.edge_ns(judged[-1][0] + 1)
-    return (["let dres = deriv(v(voutp) - v(voutn))",
-             f"meas tran mslewrise max dres from={first:.4f}n to={last:.4f}n",
-             f"meas tran mslewfall min dres from={first:.4f}n to={last:.4f}n"],
-            ["mslewrise", "mslewfall"])
 
 
 # ---------------------------------------------------------------
@@ -122,9 +146,12 @@ def read_trim_gains(path):
 # Closed loop, tracking, comparators and noise
 # ---------------------------------------------------------------
 def loop_parameters(folder):
-    """Two-pole closed loop with the measured crossover and phase margin."""
+    """Two-pole closed loop with the measured crossover and phase margin, and the slew rate."""
     values, _ = block_run(folder, "stability", ["margin_deg", "beta_fu_mhz"])
-    return two_pole(values["beta_fu_mhz"] * 1e6, values["margin_deg"])
+    parameters = two_pole(values["beta_fu_mhz"] * 1e6, values["margin_deg"])
+    step, _ = block_run(sub_folder(folder, "step"), "stability", ["slew_v_per_ns"], STEP_EDITS)
+    parameters["slew"] = step["slew_v_per_ns"] * 1e9
+    return parameters
 
 
 def two_pole(crossover_hz, margin_deg):

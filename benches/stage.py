@@ -165,10 +165,9 @@ def start_commands(codes, supply, temperature):
     return alter + [f"alterparam vdd={supply}", "reset", f"option temp={temperature}", "delete all", SAVED]
 
 
-def simulate(session, plan, tag, codes, supply, temperature, extra=((), ())):
-    """One run from reset at fixed trim codes, with any extra measures and their names."""
+def simulate(session, plan, tag, codes, supply, temperature):
+    """One run from reset at fixed trim codes."""
     commands, names = measure_commands(plan, tag)
-    commands, names = commands + list(extra[0]), names + list(extra[1])
     text = session.command(start_commands(codes, supply, temperature) + [transient(plan)] + commands)
     check_log(text)
     values = read_values(text, names)

@@ -1,0 +1,20 @@
+# thurs_model
+
+## Slew rate taken from switching kicks
+The first model bench took the slew rate as the fastest slope of the residue in the
+stage run, 2.0 V/ns at tt. The waveform showed that the fastest slopes are the kicks
+of the switch edges, which last under 100 ps, while the residue steps of that run
+(0.2 V to 0.44 V) settle over 2 ns to 3 ns without slewing.
+
+A second try injected a 0.8 V step in series with the OTA outputs of the stability
+deck. The output then jumps through the load capacitance and recovers at a rate that
+is not the OTA's, and the transient stopped at its first step at node vcm, because the
+deck's 1e15 H operating-point servos hold the circuit.
+
+## Fix
+The slew rate now comes from the stability deck with its CS plates split by side and
+stepped by +-0.4 V, and with 1 Tohm resistors in place of the servo inductors. The
+summing nodes jump first and move the output the wrong way by about 0.2 V, after which
+the output slews at 0.090 V/ns at tt (fastest slope between 20% and 80% of the step).
+A full-scale step therefore slews for about 8 ns of the 22 ns that the loop has, and
+the two-pole linear settling after it leaves under 1 uV in the model.
