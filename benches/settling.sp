@@ -43,6 +43,7 @@ vclk clk_s 0 pwl(
 set num_threads=1
 run
 let vres = v(voutp) - v(voutn)
+wrdata $inputdir/settling_wave.txt vres
 meas tran rstart find vres at=187.4n
 meas tran r20 find vres at=207.4n
 meas tran r25 find vres at=212.4n
