@@ -83,6 +83,9 @@ def run(folder, supply, temperature):
     with open(folder / "differences.txt", "w") as table:
         for path, level, difference in differences:
             table.write(f"{path} {level:+.3f} {difference:+.4f}\n")
+    with open(folder / "residues.txt", "w") as table:
+        for sample, (_, _, residue, _) in zip(transistor, model):
+            table.write(f"{sample.path} {sample.vin:+.3f} {sample.decision:+d} {sample.residue:+.6f} {residue:+.6f}\n")
     for path in ("a", "b"):
         print(f"residue_difference_{path}_mv = {max(abs(d) for p, _, d in differences if p == path):.4f}")
     print(f"residue_difference_mv = {worst:.4f}")
