@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: test signoff pytest stage bench review crossings layout png logic flow
+.PHONY: test signoff pytest stage bench review crossings layout png logic flow plots draw-plots
 
 test: pytest layout signoff
 
@@ -88,3 +88,30 @@ logic:
 
 flow:
 	SIGNOFF_DIR=build/flow $(PYTHON) benches/flow.py
+
+# ---------------------------------------------------------------
+# Datasheet plots
+# ---------------------------------------------------------------
+# Each run has its own folder under build/plots, and at most PLOT_JOBS run at
+# once. The longest run is listed first so that it starts first.
+PLOTS_DIR    := build/plots
+WORST_CORNER ?= ff_hot
+PLOT_JOBS    ?= 3
+PLOT_RUNS    := agreement_tt model_tt model_$(WORST_CORNER) settling_tt trim_tt
+
+plots: layout
+	@mkdir -p $(PLOTS_DIR)
+	$(MAKE) -j$(PLOT_JOBS) $(addprefix plot-run-,$(PLOT_RUNS))
+	$(MAKE) draw-plots
+
+draw-plots:
+	$(PYTHON) doc/plots.py --model $(PLOTS_DIR)/model_tt --worst $(PLOTS_DIR)/model_$(WORST_CORNER) \
+	    --agreement $(PLOTS_DIR)/agreement_tt --settling $(PLOTS_DIR)/settling_tt \
+	    --trim $(PLOTS_DIR)/trim_tt --work $(PLOTS_DIR)/drawing --out doc
+
+plot-run-%:
+	@bench=$(firstword $(subst _, ,$*)); corner=$(patsubst $(firstword $(subst _, ,$*))_%,%,$*); \
+	config=signoff/thurs.toml; test $$bench = trim && config=signoff/thurs_core.toml; \
+	echo "signoff sim $$config $$bench --corner $$corner -j 1 --out $(PLOTS_DIR)/$*"; \
+	signoff sim $$config $$bench --corner $$corner -j 1 --out $(PLOTS_DIR)/$* >$(PLOTS_DIR)/$*.log 2>&1 \
+	    || { tail -5 $(PLOTS_DIR)/$*.log; echo "plots: $$bench at $$corner failed"; exit 1; }
