@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from thurs.residue import LSB_V, MeasurementError
-from thurs.spectrum import coherent_spectrum, folded_bin
+from thurs.spectrum import coherent_spectrum, folded_bin, power_spectrum_dbfs
 
 FS = 40e6
 POINTS = 4096
@@ -66,6 +66,14 @@ def test_volts_record_reads_exact_amplitude():
     assert result.signal_amplitude == pytest.approx(AMPLITUDE, rel=1e-12)
     assert result.signal_rms == pytest.approx(AMPLITUDE / math.sqrt(2), rel=1e-12)
     assert result.sndr_db > 200
+
+
+def test_full_scale_sine_reads_zero_dbfs_at_its_bin():
+    frequencies, dbfs = power_spectrum_dbfs(sine(amplitude=0.4), FS, volts=True)
+    assert len(frequencies) == len(dbfs) == POINTS // 2 + 1
+    assert frequencies[CARRIER] == pytest.approx(fin())
+    assert dbfs[CARRIER] == pytest.approx(0.0, abs=0.05)
+    assert np.argmax(dbfs) == CARRIER
 
 
 # Tones at the band edges

@@ -97,6 +97,24 @@ def signal_bin(points, fs, fin):
 # ---------------------------------------------------------------
 # Spectrum
 # ---------------------------------------------------------------
+def one_sided_power(values):
+    """Mean-square value in each bin from 0 to N/2, bins 0 and N/2 counted once."""
+    power = 2.0 * np.abs(np.fft.rfft(values) / values.size) ** 2
+    power[0] /= 2.0
+    power[-1] /= 2.0
+    return power
+
+
+def power_spectrum_dbfs(record, fs, volts=False, lsb_v=LSB_V):
+    """Frequencies in Hz and one-sided power in dBFS, a full-scale sine being 0 dBFS."""
+    if not (isinstance(fs, numbers.Real) and not isinstance(fs, bool) and math.isfinite(fs) and fs > 0):
+        raise MeasurementError(f"bad sample rate {fs!r}")
+    values = record_volts(record, volts, lsb_v)
+    full_scale = 0.5 * (MID_CODE * lsb_v) ** 2
+    power = np.maximum(one_sided_power(values) / full_scale, np.finfo(float).tiny)
+    return np.fft.rfftfreq(values.size, 1.0 / fs), 10.0 * np.log10(power)
+
+
 def coherent_spectrum(record, fs, fin, volts=False, lsb_v=LSB_V):
     """SNDR, SFDR and named tones of a coherently sampled sine.
 
@@ -109,9 +127,7 @@ def coherent_spectrum(record, fs, fin, volts=False, lsb_v=LSB_V):
     points = values.size
     carrier = signal_bin(points, fs, fin)
 
-    # one-sided power per bin, bin N/2 counted once
-    power = 2.0 * np.abs(np.fft.rfft(values) / points) ** 2
-    power[-1] /= 2.0
+    power = one_sided_power(values)
     power[0] = 0.0
 
     # the tone must be the largest line and must not leak
