@@ -53,8 +53,8 @@ def transistor_run(folder, plan, supply, temperature):
 
 
 def model_run(folder, parameters, plan):
-    # The transistors make no noise in a transient, so neither does the model here
-    stimulus = dict(parameters, noise_rms=0.0, seed=1, trim_a=CODES[0], trim_b=CODES[1])
+    # The transistors make no noise in a transient, and the parameters carry none
+    stimulus = dict(parameters, seed=1, trim_a=CODES[0], trim_b=CODES[1])
     stimulus.update(level_stimulus([level for _, _, level, _ in plan]))
     record = run_model(compile_model(folder), stimulus, folder, "agreement")
     if len(record) != len(plan):
@@ -69,7 +69,7 @@ def model_run(folder, parameters, plan):
 
 
 def run(folder, supply, temperature):
-    parameters, _ = corner_parameters(folder, supply, temperature)
+    parameters, _ = corner_parameters(folder, supply, temperature, dc_only=True)
     plan = agreement_plan()
     transistor = transistor_run(folder, plan, supply, temperature)
     model = model_run(folder, parameters, plan)

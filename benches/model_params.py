@@ -198,14 +198,23 @@ def noise_parameters(folder):
 # ---------------------------------------------------------------
 # Every parameter at the corner
 # ---------------------------------------------------------------
-def corner_parameters(folder, supply, temperature):
+# At DC levels, code 64 and without noise, the trim step, the tracking and the
+# noise leave the residue unchanged, so a DC run leaves out their block runs.
+DC_ONLY = {"trim_step_a": 0.0, "trim_step_b": 0.0, "ron0": 0.0, "ron1": 0.0, "ron2": 0.0,
+           "csample": 0.0, "noise_rms": 0.0}
+
+
+def corner_parameters(folder, supply, temperature, dc_only=False):
     parameters = {"vr": REFERENCE_V}
     stage_values, samples = stage_parameters(folder, supply, temperature)
     parameters.update(stage_values)
-    parameters.update(trim_parameters(folder))
     parameters.update(loop_parameters(folder))
     parameters["settle_time"] = SETTLE_TIME_S
-    parameters.update(switch_parameters(folder))
     parameters.update(comparator_parameters(folder))
-    parameters.update(noise_parameters(folder))
+    if dc_only:
+        parameters.update(DC_ONLY)
+    else:
+        parameters.update(trim_parameters(folder))
+        parameters.update(switch_parameters(folder))
+        parameters.update(noise_parameters(folder))
     return parameters, samples
