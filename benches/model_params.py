@@ -37,8 +37,10 @@ SWITCH_LEVELS_V = (0.4, 0.5, 0.6, 0.7, 0.8)
 # plates are split by side and stepped by +-0.4 V through 50 ohm, so the OTA
 # must move its outputs by 0.8 V. The slew rate is the fastest slope between
 # 20% and 80% of the step, after the kick of the summing nodes. The
-# operating-point servos become 1 Tohm resistors, because a 1e15 H inductor
-# stops the transient at its first step.
+# operating-point servos become 1 Mohm resistors, because a 1e15 H inductor
+# stops the transient at its first step. They still hold the operating point,
+# which at ff_hot latched with 1 Tohm, and move the output by under 20 mV in
+# the 14 ns after the step.
 STEP_V = 0.8
 STEP_EDITS = (
     ("xcsp   sump   dac    cap_cmim w=18u l=18u",
@@ -47,11 +49,11 @@ STEP_EDITS = (
     ("xcsn   sumn   dac    cap_cmim w=18u l=18u",
      "xcsn   sumn   dacn   cap_cmim w=18u l=18u\n"
      f"vdacn  dacns  0      pulse(0.6 {0.6 - STEP_V / 2} 2n 50p 50p 30n 60n)\nrdacn  dacns  dacn   50"),
-    ("ldcp   dcsp   sump   1e15", "rdcp   dcsp   sump   1e12"),
-    ("ldcn   dcsn   sumn   1e15", "rdcn   dcsn   sumn   1e12"),
-    ("ldcc   dccmc  xcmfb.cmc 1e15", "rdcc   dccmc  xcmfb.cmc 1e12"),
-    ("ldpa   dcp1a  xota.p1a  1e15", "rdpa   dcp1a  xota.p1a  1e12"),
-    ("ldpb   dcp1b  xota.p1b  1e15", "rdpb   dcp1b  xota.p1b  1e12"),
+    ("ldcp   dcsp   sump   1e15", "rdcp   dcsp   sump   1e6"),
+    ("ldcn   dcsn   sumn   1e15", "rdcn   dcsn   sumn   1e6"),
+    ("ldcc   dccmc  xcmfb.cmc 1e15", "rdcc   dccmc  xcmfb.cmc 1e6"),
+    ("ldpa   dcp1a  xota.p1a  1e15", "rdpa   dcp1a  xota.p1a  1e6"),
+    ("ldpb   dcp1b  xota.p1b  1e15", "rdpb   dcp1b  xota.p1b  1e6"),
     (".control", "\n".join([
         ".control",
         "set num_threads=1",

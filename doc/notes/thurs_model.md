@@ -13,8 +13,16 @@ deck's 1e15 H operating-point servos hold the circuit.
 
 ## Fix
 The slew rate now comes from the stability deck with its CS plates split by side and
-stepped by +-0.4 V, and with 1 Tohm resistors in place of the servo inductors. The
-summing nodes jump first and move the output the wrong way by about 0.2 V, after which
-the output slews at 0.090 V/ns at tt (fastest slope between 20% and 80% of the step).
-A full-scale step therefore slews for about 8 ns of the 22 ns that the loop has, and
-the two-pole linear settling after it leaves under 1 uV in the model.
+stepped by +-0.4 V. The summing nodes jump first and move the output the wrong way by
+about 0.1 V, after which the output slews at 0.19 V/ns at tt (fastest slope between
+20% and 80% of the step). A full-scale step therefore slews for about 4 ns of the
+22 ns that the loop has, and the two-pole settling after it leaves under 1 uV in the
+model.
+
+## Servo resistors too weak for the operating point
+In the step deck the inductors first became 1 Tohm resistors. At ff_hot the operating
+point then latched with the summing nodes at 0.84 V and the outputs at 22 mV, and the
+step moved the output by 40 mV only; at tt the same deck gave 0.090 V/ns, half the rate
+it gives with a held operating point. 1 Tohm is close to gmin and leaves the nodes
+almost free. With 1 Mohm the servos hold the operating point (summing nodes at vcmi),
+and in the 14 ns after the step they move the output by under 20 mV.
