@@ -26,3 +26,12 @@ step moved the output by 40 mV only; at tt the same deck gave 0.090 V/ns, half t
 it gives with a held operating point. 1 Tohm is close to gmin and leaves the nodes
 almost free. With 1 Mohm the servos hold the operating point (summing nodes at vcmi),
 and in the 14 ns after the step they move the output by under 20 mV.
+
+## SFDR below the stretch 70 dBc at ff_hot (open)
+The model bench at ff_hot reads 67.7 dBc, limited by the fs/2 - fin spur. With the
+parameters of that run and path B's DAC step set equal to path A's, the spur falls to
+-76.9 dBc and SFDR rises to 69.7 dBc, so the spur is the difference of the two paths' DAC
+steps (0.4003 V and 0.3996 V, 0.17%), which the gain trim cannot remove, because a
+trim code scales a path's gain and DAC step together. Equal offsets or equal memory
+moved the spur by at most 2 dB. The runs are model-only reruns of the tone record on
+the run's own parameter file.
