@@ -25,3 +25,23 @@ Over the eight mismatch seeds at tt the offset between the paths reached 1.66 mV
 ## Flip bootstrap latch at power-up
 
 The switch bench held A's flip enable low from the start, and at ff_hot the operating point settled with the flip bootstrap latch on (gate at 1.21 V), so vin and vout were joined through the flip switch and the CF input switch read 4.6 ohm with tracking delays of -547 ps to 445 ps. The bench now pulses the flip bootstrap once before it measures. A chip can power up in the same state, which lasts until the path's first amplify phase after reset ends.
+
+## Planted fault: a lost summing-switch finger
+
+The planted fault in `tests/faults/sum_switch_finger_lost.patch` deletes xmsumbp7, one of the eight 2 um fingers of path B's p-side summing-node switch, as a lost line would. Path B's p side then draws 14 um of channel charge from its summing plates at the start of every amplify phase of path B, against 16 um on its n side, and the difference stays on the plates for the whole phase as an offset of path B alone (section Offset difference from the summing-node switches). Trim scales the gain and cannot remove an offset, so the model bench sees it as a tone at fs/2.
+
+The model bench was run on commit aafe8e4 with the patch applied, and at tt without it. Its figures are given in the table below, with offsets at the residue.
+
+| Figure | tt, no fault | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Offset of path A (mV) | -0.219 | -0.598 | -0.435 | -0.552 | -0.854 |
+| Offset of path B (mV) | -0.508 | 6.078 | 5.064 | 5.020 | 7.347 |
+| Trim codes A, B | 65, 63 | 65, 63 | 65, 62 | 64, 61 | 64, 61 |
+| fs/2 tone (dBc) | -71.91 | -44.08 | -45.77 | -45.65 | -42.31 |
+| fs/2 - fin (dBc) | -70.05 | -70.23 | -69.28 | -69.04 | -68.70 |
+| Noise (dBc) | -59.17 | -59.20 | -59.40 | -58.94 | -58.72 |
+| SNDR (dB) | 58.53 | 43.94 | 45.56 | 45.43 | 42.20 |
+
+At tt path B's offset moves by 6.59 mV at the residue (3.29 mV at the input), and path B's mean output code lies 4.27 LSB above path A's, against 0.18 LSB below it without the fault. Path A's offset moves by 0.38 mV. The runs are in `build/copy_c2/build/c2_<corner>` and `build/copy_c1/build/base_tt` of the fault worktree.
+
+A 20 um finger in place of xmsumbn7 was also run at tt (`build/copy_c1/build/c1_tt`). It moved path B's offset to 59.7 mV and path A's to -3.8 mV, for an SNDR of 24.6 dB, and was not kept because it moves path A as well.
