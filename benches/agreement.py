@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------
 # agreement.py   model against the transistor stage at 16 levels
 # ---------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import stage  # noqa: E402
-from model_params import corner_parameters, sub_folder  # noqa: E402
+from model_params import bench_main, corner_parameters, sub_folder  # noqa: E402
 from thurs.agreement import residue_difference_mv  # noqa: E402
 from thurs.model import compile_model, level_stimulus, run_model  # noqa: E402
 from thurs.ngspice import Session  # noqa: E402
@@ -91,14 +90,5 @@ def run(folder, supply, temperature):
     print(f"residue_difference_mv = {worst:.4f}")
 
 
-def main():
-    try:
-        run(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-    except (MeasurementError, KeyError, OSError, ValueError) as problem:
-        print(f"agreement bench failed: {problem}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench_main("agreement", run))

@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------
 # model.py   model parameters at a corner, trim and a 9 MHz tone
 # ---------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import stage  # noqa: E402
-from model_params import corner_parameters  # noqa: E402
+from model_params import bench_main, corner_parameters  # noqa: E402
 from thurs.model import SINE, compile_model, level_stimulus, run_model  # noqa: E402
 from thurs.residue import MeasurementError  # noqa: E402
 from thurs.spectrum import coherent_spectrum  # noqa: E402
@@ -107,14 +106,5 @@ def run(folder, supply, temperature):
     print(f"sfdr_dbc = {spectrum.sfdr_dbc:.3f}")
 
 
-def main():
-    try:
-        run(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-    except (MeasurementError, KeyError, OSError, ValueError) as problem:
-        print(f"model bench failed: {problem}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench_main("model", run))

@@ -220,3 +220,16 @@ def corner_parameters(folder, supply, temperature, dc_only=False):
         parameters.update(switch_parameters(folder))
         parameters.update(noise_parameters(folder))
     return parameters, samples
+
+
+# ---------------------------------------------------------------
+# Command bench entry
+# ---------------------------------------------------------------
+def bench_main(name, run):
+    """Run at the sign-off's corner; any failure to measure exits non-zero."""
+    try:
+        run(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except (MeasurementError, KeyError, OSError, ValueError) as problem:
+        print(f"{name} bench failed: {problem}", file=sys.stderr)
+        return 1
+    return 0

@@ -49,7 +49,7 @@ The plan of the stage was reviewed before design work against the requirements a
      - The model at nominal corners added the specification's mismatch while the transistor run had none, so 0.5 mV of offset alone moved the residue by 1 mV against the 0.5 mV agreement row.
      - Blocks model agreement.
      - No added mismatch. The agreement run uses the same trim code in the model and the transistors.
-     - Not built yet. The model and the agreement bench are listed as open.
+     - Agreement bench at every corner (row model_agreement). The model and the transistors convert the same 16 levels at code 64, with no added mismatch and no model noise. Known-answer tests of the agreement measure: a 1 mV residue offset reads 1.0 mV and fails the 0.5 mV row, 0.1 mV reads 0.1 mV. Section 2.9.
    * - DR-7
      - Start-up timed from the start of a 10 us ramp fails a healthy bias. Timed against its own final value, a bias stuck at zero current passes at once.
      - Blocks bias start-up either way.
@@ -69,7 +69,7 @@ The plan of the stage was reviewed before design work against the requirements a
      - A trim MSB change during path A's amplification dumps about 81 fC on the bridge node and moves the residue by about 15 mV.
      - Minor, a glitch in use.
      - Trim register outputs change only while their path samples.
-     - Trim change bench at tt by ``make review``, section 2.3. The register logic is not built yet and is listed as open.
+     - The logic loads a path's code only at the clock edge that starts that path's sampling, and its bench counts a trim output that changes at any other edge as a failure. Its planted fault, which loads the codes at the edge that starts amplification, gives 475 failures. Trim change bench at tt by ``make review``, section 2.3.
    * - DR-11
      - Settling was budgeted as one pole. At 60 deg the loop needs 10.5 time constants, and at a beta fu of 61 MHz the error at 20 ns is 3.5 mV.
      - Blocks settling.
@@ -79,7 +79,7 @@ The plan of the stage was reviewed before design work against the requirements a
      - The SNDR budget left out the fs/2 tone from offset difference and clipped the back end at full scale, leaving 0.2 dB of margin.
      - Costs SNDR margin.
      - Test tone at -0.5 dBFS, design targets of 0.15 mV offset difference and 0.05% gain mismatch, each path's measured parameters in the model.
-     - Not built yet. The model, its spectrum code and tests are listed as open.
+     - The model bench at every corner prints SNDR and SFDR with the noise, the fs/2 tone, the fs/2 - fin spur and harmonics 2 to 5, and every parameter of each path that it measured at that corner. Spectrum known-answer tests: a 0.25 mV rms tone at fs/2 reads 250 uV, and tones at fs/2 - fin and one bin from DC keep their levels. ``make model-seeds`` runs the eight seeds. Section 2.9.
    * - DR-13
      - 0.2 fF of coupling from the MSB net to a summing node adds one LSB to the 63 to 64 step.
      - Blocks trim step once drawn.
@@ -89,7 +89,7 @@ The plan of the stage was reviewed before design work against the requirements a
      - A model with slew and one time constant predicts 0.01 mV to 0.09 mV of settling error where the transistors leave 0.33 mV at ss_hot.
      - Costs model agreement margin.
      - Two-pole closed-loop settling plus slew in the model.
-     - Not built yet. The model and agreement bench are listed as open.
+     - The model settles with the two-pole closed loop of the stability deck (natural frequency and damping from its crossover and phase margin) after slewing at the rate of a stepped amplifying configuration. The agreement bench at ss_hot converts a level order in which path A takes full 0.8 V steps. Section 2.9.
    * - R2-1
      - The gain and settling rows are judged on the schematic. 20 fF of routing across one path's CF lowers its gain by about 2%, beyond the trim range, while trim_step still passes and the schematic benches never see it.
      - Blocks gain error and settling once drawn.
