@@ -140,3 +140,27 @@ The cause was shown with the stage bench's pick (tt, codes 64, eight levels a pa
 | attempt 3: paths alternating by column, each beside the other path's p and n arrays equally often | 0.086 | 0.026 | 1.17 |
 
 Removing the capacitors also removes their load from each node, so that copy's offset is not a layout figure. Every split of the arrays lowered the memory, but moved the offset difference of the nominal stage by 0.4 mV to 1.1 mV, because the two paths' arrays no longer see the same surroundings (attempt 2 still had B's bars crossing A's columns, 4.5 fF to 13 fF between the bridge nodes). Attempt 3 kept the paths' surroundings alike but not the memory. The drawn core stays as it was, and the memory is listed as open with these attempts. A split that keeps both paths' surroundings alike, with each bar over its own path's columns only, was not drawn.
+
+## Trim steps in the running stage around code 64 (open)
+The stage now picks its codes from back-end codes, and at tt it picked 65 for path A,
+where the analog fit had kept 64. The hold then read +0.056% of gain error on A in
+place of the -0.009% that one step down predicts. Holds at 1.2 V and 27 C on the
+extracted core, path B at 64, each 8 levels a path (folders build/m/codes of this
+work, script beside them), give path A's gain and input-referred offset against its
+own code:
+
+| Code of A | Gain error of A (%) | Offset of A (mV) | Memory of A (%) | Gain error of B (%) |
+|---|---|---|---|---|
+| 63 | +0.0356 | -0.258 | 0.070 | -0.0543 |
+| 64 | -0.0099 | -0.106 | 0.080 | -0.0671 |
+| 65 | +0.0067 | -0.714 | 0.056 | -0.0622 |
+| 66 | -0.0017 | -0.912 | 0.045 | -0.0670 |
+
+The static trim deck gives a step of -0.031% between each of these codes. In the
+running stage the step from 64 to 65 is +0.017%, the wrong sign, the step from 63 to
+64 is -0.046%, the offset moves by up to 0.6 mV a code, and path B's gain moves by up
+to 0.013% with A's code. The effect follows the bits that change, so the cause is
+likely charge that the trim selection switches and the floating bridge node leave on
+CF, added to the cross-path coupling above. It is not fixed here. The rows still hold
+at tt (gain error 0.056%, gain mismatch 0.054%), and it is listed with the pick and
+hold difference.
