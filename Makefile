@@ -40,18 +40,25 @@ bench: layout
 stage: layout
 	signoff sim signoff/thurs.toml stage --corner $(CORNER) --samples 0
 
-# Design-review benches, recorded in doc/design_review.rst
+# Design-review benches, recorded in doc/design_review.rst. They simulate the
+# core's schematic, and only the sine run takes its extracted netlist.
 REVIEW := benches/review.toml
 
 review:
-	signoff sim $(REVIEW) sequence --corner ss_cold --out build/review/sequence_ss_cold
-	signoff sim $(REVIEW) sequence --corner ff_hot --out build/review/sequence_ff_hot
-	signoff sim $(REVIEW) trim_change --corner tt --out build/review/trim_change_tt
+	signoff sim $(REVIEW) sequence --corner ss_cold --schematic --out build/review/sequence_ss_cold
+	signoff sim $(REVIEW) sequence --corner ff_hot --schematic --out build/review/sequence_ff_hot
+	signoff sim $(REVIEW) trim_change --corner tt --schematic --out build/review/trim_change_tt
 	for corner in tt ss_cold ss_hot ff_hot; do \
 	    for bench in switch ota_op clockgen subdac; do \
-	        signoff sim $(REVIEW) $$bench --corner $$corner --out build/review/$${bench}_$$corner || exit 1; \
+	        signoff sim $(REVIEW) $$bench --corner $$corner --schematic --out build/review/$${bench}_$$corner || exit 1; \
 	    done; \
 	done
+
+# The 9 MHz sine through the stage at ss_cold, about half an hour on one thread
+.PHONY: sine-run
+
+sine-run: layout
+	signoff sim $(REVIEW) sine --corner ss_cold --out build/review/sine_ss_cold
 
 # Each block's shortest bench at the crossings of the ranges
 CROSSINGS := ss_cold ss_bcs_hot ss_bcs_cold ff_wcs_hot ff_hot_low ff_cold_high
@@ -60,7 +67,7 @@ BLOCK_BENCHES := comparator trim stability startup ota_op switch clockgen subdac
 crossings: layout
 	for corner in $(CROSSINGS); do \
 	    for bench in $(BLOCK_BENCHES); do \
-	        signoff sim $(REVIEW) $$bench --corner $$corner --out build/crossings/$${bench}_$$corner || exit 1; \
+	        signoff sim $(REVIEW) $$bench --corner $$corner --schematic --out build/crossings/$${bench}_$$corner || exit 1; \
 	    done; \
 	done
 
