@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import stage  # noqa: E402
 from thurs.ngspice import Session, check_log, read_values  # noqa: E402
 from thurs.residue import MeasurementError, REFERENCE_V  # noqa: E402
-from thurs.sine import Sine, SineSample, backend_word, check_record, fit_delays  # noqa: E402
+from thurs.sine import (Sine, SineSample, backend_word, check_record, fit_delays,  # noqa: E402
+                        ideal_decision)
 from thurs.spectrum import coherent_spectrum  # noqa: E402
 
 # ---------------------------------------------------------------
@@ -118,6 +119,18 @@ def run(folder, supply, temperature):
     print(f"spur_bin = {spectrum.spur_bin}")
     print(f"image_dbc = {spectrum.image.level_dbc:.2f}")
     print(f"nyquist_dbc = {spectrum.nyquist.level_dbc:.2f}")
+
+    # The stage's own part, (residue + D VR) / 2 at each edge before the back
+    # end, and an ideal stage on the same edges for the quantisation alone
+    estimate = [(s.residue + s.decision * REFERENCE_V) / 2 for s in samples]
+    unquantised = coherent_spectrum(estimate, SAMPLE_RATE_HZ, FREQUENCY_HZ, volts=True)
+    print(f"unquantised_sndr_db = {unquantised.sndr_db:.2f}")
+    print(f"unquantised_sfdr_dbc = {unquantised.sfdr_dbc:.2f}")
+    print(f"unquantised_spur_bin = {unquantised.spur_bin}")
+    print(f"third_harmonic_dbc = {unquantised.harmonics[3].level_dbc:.2f}")
+    ideal = [backend_word(2 * s.vin - ideal_decision(s.vin) * REFERENCE_V, ideal_decision(s.vin))
+             for s in samples]
+    print(f"ideal_sndr_db = {coherent_spectrum(ideal, SAMPLE_RATE_HZ, FREQUENCY_HZ).sndr_db:.2f}")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"sine bench: {POINTS + FIRST_EDGE} phases, {used.ru_utime + used.ru_stime:.0f} CPU seconds in ngspice")

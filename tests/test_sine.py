@@ -8,15 +8,11 @@ import pytest
 
 from thurs.residue import MeasurementError
 from thurs.sine import (BACKEND_LSB_V, Sine, SineSample, backend_word, check_record,
-                        fit_delay, fit_delays)
+                        fit_delay, fit_delays, ideal_decision)
 
 FS = 40e6
 POINTS = 64
 SINE = Sine(0.4 * 10 ** (-0.5 / 20), FS * 15 / POINTS, 0.83)
-
-
-def decision(vin):
-    return 1 if vin > 0.1 else (-1 if vin < -0.1 else 0)
 
 
 def record(delays=(20e-12, 20e-12), gains=(2.0, 2.0), offset=0.0, points=POINTS):
@@ -28,7 +24,7 @@ def record(delays=(20e-12, 20e-12), gains=(2.0, 2.0), offset=0.0, points=POINTS)
         time = edge / FS
         vin = float(SINE.value(time))
         seen = float(SINE.value(time - delays[index]))
-        d = decision(vin)
+        d = ideal_decision(vin)
         residue = gains[index] * seen - 0.4 * d + offset + (0.3e-3 if d == 0 else 0.0)
         samples.append(SineSample(edge, path, time, vin, d, residue))
     return samples
@@ -98,9 +94,13 @@ def test_fit_needs_every_decision_and_both_paths():
 def test_words_follow_the_input():
     # a residue inside one back-end step gives the word of its input
     for vin in np.linspace(-0.39, 0.39, 41):
-        d = decision(vin)
+        d = ideal_decision(vin)
         word = backend_word(2 * vin - 0.4 * d, d)
         assert (word - 512) * 0.8 / 1024 == pytest.approx(vin, abs=0.8 / 1024)
+
+
+def test_ideal_decision_thresholds():
+    assert [ideal_decision(v) for v in (-0.11, -0.09, 0.0, 0.09, 0.11)] == [-1, 0, 0, 0, 1]
 
 
 def test_words_clamp_and_refuse_bad_input():

@@ -113,6 +113,11 @@ def fit_delays(samples, sine):
 # ---------------------------------------------------------------
 # Ideal back end
 # ---------------------------------------------------------------
+def ideal_decision(vin):
+    threshold = REFERENCE_V / 4
+    return 1 if vin > threshold else (-1 if vin < -threshold else 0)
+
+
 def backend_word(residue, decision):
     """10-bit word from the stage decision and an ideal 9-bit back end."""
     if not math.isfinite(residue) or decision not in DECISIONS:
