@@ -24,7 +24,7 @@ The plan of the stage was reviewed before design work against the requirements a
      - At ss, -20 C and 1.14 V an LV NMOS passing 0.6 V needs a 1.15 V gate and a PMOS a 0.01 V gate, so a mid-rail transmission gate is nearly off. Input tracking delay then varies by hundreds of ps over the swing, and a DAC switch to vcm stalls settling.
      - Blocks SNDR, conversion and settling.
      - Bootstrapped NMOS input and CF flip switches. DAC switches pass only vrefp (PMOS) or vrefn (NMOS), with CS in halves so that D = 0 needs no mid-rail level.
-     - Switch bench (on-resistance against level and tracking delay spread, four corners). The 9 MHz transistor run at ss_cold is not built yet and is listed as open.
+     - Switch bench (on-resistance against level and tracking delay spread, four corners). A 9.375 MHz sine through the stage on the extracted core at ss_cold by ``make sine-run``, section 2.8.
    * - DR-2
      - A DC-coupled class-AB output needs Vgs of the NMOS plus Vsg of the PMOS, 1.12 V to 1.38 V at ss_cold, from 1.14 V. At ff_hot the same bias gives a quiescent current several times the typical one.
      - Blocks OTA gain and bandwidth at ss_cold.
@@ -170,7 +170,7 @@ The plan of the stage was reviewed before design work against the requirements a
 2. Recorded runs
 ================
 
-The runs below were made with ``signoff sim`` on 2026-12-21 on main after the timing and decision work had landed (commits 8ca84e4 to the present), one corner at a time. The review benches are repeated by ``make review`` and ``make crossings`` and are not rows of the sign-off. A block bench simulates the schematic of its blocks, the core's schematic included. The stage-level benches of the sign-off (stage, decision, settling) simulate the extracted core with the other blocks as schematics.
+The runs below were made with ``signoff sim`` on 2026-12-21 on main after the timing and decision work had landed (commits 8ca84e4 to the present), one corner at a time. The review benches are repeated by ``make review``, ``make crossings`` and ``make sine-run`` and are not rows of the sign-off. A block bench simulates the schematic of its blocks, the core's schematic included. The stage-level benches of the sign-off (stage, decision, settling) and the sine run simulate the extracted core with the other blocks as schematics.
 
 2.1 Block benches at the corners
 --------------------------------
@@ -672,3 +672,44 @@ The CI sign-off run of commit 6cb63f5 took 42.7 minutes on 8 cores and 263 CPU m
      - 4.6
 
 The stage dominates. Its holds now repeat the pick's 8 levels a path (18 phases in place of 34 at a corner), the comparator bench runs at TMAX 0.5 ns, the settling bench on trap and the clock generator bench at TMAX 0.2 ns, each with its figures unchanged within the bounds in its comments. Eight runs side by side take about 1.7 times as long each as one alone, so the run minutes fell less than the phases did. The fourteen attempts on the stage are recorded in the stage bench notes, and the CI time is listed as open.
+
+2.8 Sine at 9 MHz through the stage
+-----------------------------------
+
+The sine bench converts a coherent tone of 9.375 MHz (15 cycles in 64 conversions at 40 MS/s) at -0.5 dBFS on the extracted core, with both paths at trim code 64, after the stage bench's two warm-up edges. Residues and decisions are read as in the stage bench. Each path's residues are fitted against 2 vin(t - tau) - D VR with the gain, an offset for each decision and the delay tau free. Here t is the start of the clock edge, so tau is the input's tracking delay less the lag of the sampling instant behind the edge. The 64 words through an ideal 9-bit back end give the spectrum. The devices are silent in a transient, so the SNDR holds quantisation and distortion only. The run was made by ``make sine-run`` (``signoff sim benches/review.toml sine --corner ss_cold``) on commit d2c2d3c and gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+   * - Delay tau, A and B (ps)
+     - 30.01, 30.12
+   * - Gain at code 64, A and B
+     - 2.0006, 1.9986
+   * - Worst misfit after the fit, A and B (mV)
+     - 0.200, 0.222
+   * - Residue error after the fit (LSB)
+     - 0.142
+   * - SNDR of the 10-bit words (dB)
+     - 61.16
+   * - SNDR of an ideal stage on the same edges (dB)
+     - 61.07
+   * - SFDR of the words (dBc)
+     - 70.63
+   * - Image at fs/2 - fin (dBc)
+     - -91.40
+   * - Tone at fs/2 (dBc)
+     - -72.82
+   * - SNDR before the back end (dB)
+     - 68.92
+   * - SFDR before the back end, at fs/2 (dBc)
+     - 73.14
+   * - Third harmonic before the back end (dBc)
+     - -77.22
+   * - CPU time in ngspice (min)
+     - 23.9
+
+The two paths sample 0.1 ps apart, and the image at fs/2 - fin stays at -91 dBc. The fit has no term that follows the level. A delay that moved by 5 ps over the swing would alone leave 0.22 mV at the steepest points of the sine, where the residue moves by 44.5 mV/ns, but the largest misfits sit near the ends of the swing, where the slope is small. The stage's own third harmonic is -77 dBc before the back end. Quantisation holds the SNDR of the words near 61 dB, and an ideal stage on the same edges gives no more. The tone at fs/2 comes from the differences between the two paths' offsets, since the ideal stage has none.
+
+Four of the 64 decisions differ from those of ideal comparators at the edge. The comparators latch about 1.6 ns after the edge, when the input has moved by up to 34 mV at this frequency, and those four residues stay within 0.26 V, inside the redundancy of the stage.
