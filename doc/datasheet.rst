@@ -189,3 +189,79 @@ The trim port writes a pending register for each path. The pending code is copie
      - Path B's code at the stage, loaded from pending B at edges where B starts sampling
 
 A word appears two clock edges after its sample. The first word after reset is the second sample, because the synchroniser holds the logic over the first edge.
+
+5. Performance
+==============
+
+RESULTS_PLACEHOLDER
+
+6. Real-number model
+====================
+
+The model (``model/``) is SystemVerilog with real arithmetic and runs in Icarus. It holds both paths of the stage, each with its own gain, DAC step, offsets, memory of the previous residue and decision, and trim factor, and it feeds an ideal 9-bit back end. The sampled input lags the input by the tracking delay of the input switch, whose resistance depends on the level. The comparators decide at their measured thresholds. After the decision the OTA output moves from the previous residue at its slew rate and then settles as a two-pole closed loop with the measured natural frequency and damping. The input-referred noise is an estimate from .noise of the amplifying configuration plus the sampled kT/C, applied as one seeded Gaussian draw for each sample.
+
+The model bench (``benches/model.py``) takes every parameter from block simulations at the corner, in the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Block simulation
+   * - Gain, DAC step, offsets, memory of each path
+     - The stage at code 64, 8 levels a path at full speed on the extracted core, fitted as the stage bench does
+   * - Trim step of each path
+     - Trim deck on the extracted core, gain at codes 0, 64 and 127
+   * - Natural frequency and damping
+     - Stability deck, two-pole loop with its crossover and phase margin
+   * - Slew rate
+     - The stability deck's configuration with its CS plates stepped by 0.8 V, fastest slope between 20% and 80%
+   * - Input switch resistance and tracking
+     - Switch deck, resistance at five levels and tracking delay
+   * - Comparator thresholds
+     - Comparator deck without mismatch
+   * - Input noise
+     - Noise deck, .noise plus sampled kT/C
+
+The model then picks each path's code with the trim procedure from its own back-end codes, converts a coherent tone of 8.975 MHz (bin 919 of 4096) at -0.5 dBFS and reports SNDR and SFDR. No mismatch is added at a nominal corner, so the spectrum holds the systematic differences of the two paths at that corner.
+
+MODEL_PLACEHOLDER
+
+7. Logic and flow
+=================
+
+LOGIC_PLACEHOLDER
+
+8. Curves
+=========
+
+The curves below are drawn by ``make plots`` from bench runs made for them. Each picture names its bench, corner and commit in a footnote.
+
+.. figure:: residue_transfer.png
+
+   Residue transfer of both paths at tt, from the model with the tt parameters, and the transistor residues of the agreement bench on the extracted core.
+
+.. figure:: spectrum_tt.png
+
+   Model output spectrum at tt.
+
+.. figure:: spectrum_worst.png
+
+   Model output spectrum at ff_hot, the corner with the lowest SNDR.
+
+.. figure:: settling.png
+
+   Residue of the stretched amplification phase at tt on the extracted core, with the reads at 20 ns and 25 ns.
+
+.. figure:: trim_gain.png
+
+   Gain of each path against its trim code at tt, from the trim deck on the extracted core.
+
+.. figure:: thurs_core_layout.png
+
+   The drawn core, thurs_core, with the capacitor arrays of both paths and the sampling switches.
+
+9. Open items
+=============
+
+OPEN_PLACEHOLDER
