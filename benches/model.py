@@ -51,8 +51,8 @@ def pick_codes(binary, parameters, folder):
     record = run_model(binary, stimulus, folder, "trim")
     if len(record) != len(levels):
         raise MeasurementError(f"trim record holds {len(record)} conversions for {len(levels)} levels")
-    conversions = [Conversion(sample.path, sample.vin, sample.decision, sample.backend)
-                   for sample, (_, judged) in zip(record, levels) if judged]
+    conversions = [Conversion(sample.path, sample.vin, sample.decision, sample.backend, judged)
+                   for sample, (_, judged) in zip(record, levels)]
     return trim_codes(conversions, memory=True)
 
 

@@ -139,18 +139,24 @@ def measure_commands(plan, tag):
     return commands, names
 
 
-def samples_from(values, plan, tag, supply):
-    samples = []
-    previous = None
-    previous_decision = None
+def conversions_from(values, plan, tag, supply):
+    """Every edge of a run, warm-up edges too, as (path, level, decision, residue, judged)."""
+    conversions = []
     for edge, path, level, judged in plan:
         amplifying_a = values[f"{tag}pha{edge}"] > supply / 2
         if amplifying_a != (path == "a"):
             raise MeasurementError(f"edge {edge}: pha says path {'a' if amplifying_a else 'b'}, plan says {path}")
         high = values[f"{tag}dh{edge}"] > supply / 2
         low = values[f"{tag}dl{edge}"] > supply / 2
-        decision = decision_from_bits(high, low)
-        residue = values[f"{tag}res{edge}"]
+        conversions.append((path, level, decision_from_bits(high, low), values[f"{tag}res{edge}"], judged))
+    return conversions
+
+
+def samples_from(values, plan, tag, supply):
+    samples = []
+    previous = None
+    previous_decision = None
+    for path, level, decision, residue, judged in conversions_from(values, plan, tag, supply):
         if judged:
             if previous is None:
                 raise MeasurementError("the first judged sample has no predecessor")
@@ -199,7 +205,8 @@ def run(folder, corner_vdd, corner_temp, seeded):
         session.command(["set num_threads=1"])
         pick, pick_values = simulate(session, plan, "p", middle, PICK_VDD, PICK_TEMP)
         pick_fits = fit_paths(pick)
-        picks = trim_codes(ramped_record([(s.path, s.vin, s.decision, s.residue) for s in pick]),
+        # The warm-up edges stay in the record as predecessors of the first judged ones
+        picks = trim_codes(ramped_record(conversions_from(pick_values, plan, "p", PICK_VDD)),
                            TRIM_STEP_PCT, memory=True)
         codes = (picks["a"].code, picks["b"].code)
         print_fits(pick_fits, "pick_")

@@ -240,10 +240,28 @@ def test_bad_trim_step_fails(step):
 
 
 def test_ramped_record_repeats_the_sequence_once_a_step():
-    samples = [("a", 0.2, 0, 0.4), ("b", -0.3, -1, -0.2), ("a", 0.3, 1, 0.2)]
+    samples = [("a", 0.2, 0, 0.4, False), ("b", -0.3, -1, -0.2, True), ("a", 0.3, 1, 0.2, True)]
     record = ramped_record(samples, steps=4)
     assert len(record) == 12
     assert [conversion.path for conversion in record[:3]] == ["a", "b", "a"]
     assert [conversion.level for conversion in record[::3]] == pytest.approx(
         [0.2 + step * BACKEND_LSB_V / 8 for step in range(4)])
     assert record[4].decision == -1 and record[4].level > -0.3
+    assert [conversion.judged for conversion in record[:3]] == [False, True, True]
+
+
+def test_unjudged_conversions_are_predecessors_only():
+    """A clipped-looking warm-up far off the line moves nothing when it is not judged."""
+    records = path_records("a", gain=2.0 * 1.0032) + path_records("b", gain=2.0 * 0.995)
+    reference = trim_codes(records)
+    warm_up = backend_records("a", 0.3, 1, 0.35, STEPS, judged=False)
+    result = trim_codes(warm_up + records)
+    assert result["a"].code == reference["a"].code == 74
+    assert result["a"].gain == pytest.approx(reference["a"].gain, rel=1e-9)
+
+
+def test_bad_judged_flag_fails():
+    records = path_records("a") + path_records("b")
+    records[3] = Conversion("a", records[3].level, records[3].decision, records[3].code, 1)
+    with pytest.raises(MeasurementError):
+        trim_codes(records)

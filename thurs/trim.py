@@ -21,6 +21,7 @@ PATHS = ("a", "b")
 TRANSITIONS = ((-1, 0), (0, 1))
 MIN_LEVEL_SPREAD_V = 0.02
 MIN_PREVIOUS_SPREAD_LSB = 32.0
+MIN_PREVIOUS_DECISION_SPREAD = 0.2
 
 
 @dataclass
@@ -29,6 +30,7 @@ class Conversion:
     level: float
     decision: int
     code: int
+    judged: bool = True
 
 
 @dataclass
@@ -58,7 +60,7 @@ def _decision(value):
 # ---------------------------------------------------------------
 # Ideal back end
 # ---------------------------------------------------------------
-def backend_records(path, level, decision, residue, steps=64, gain=IDEAL_GAIN, vr=REFERENCE_V):
+def backend_records(path, level, decision, residue, steps=64, gain=IDEAL_GAIN, vr=REFERENCE_V, judged=True):
     """Conversions of one level while the source ramps through one back-end LSB.
 
     The input moves by lsb / (gain steps) each conversion, so the residue
@@ -78,7 +80,7 @@ def backend_records(path, level, decision, residue, steps=64, gain=IDEAL_GAIN, v
     for step in range(steps):
         shift = step * lsb / (gain * steps)
         code = math.floor((residue + gain * shift) / lsb) + BACKEND_MID
-        conversions.append(Conversion(path, level + shift, decision, min(max(code, 0), BACKEND_CODES - 1)))
+        conversions.append(Conversion(path, level + shift, decision, min(max(code, 0), BACKEND_CODES - 1), judged))
     return conversions
 
 
@@ -93,6 +95,8 @@ def check_conversions(conversions):
             raise MeasurementError(f"conversion {index} is garbled: {conversion!r}")
         if conversion.path not in PATHS:
             raise MeasurementError(f"conversion {index} has an unknown path {conversion.path!r}")
+        if not isinstance(conversion.judged, bool):
+            raise MeasurementError(f"conversion {index} has a bad judged flag {conversion.judged!r}")
         if not _real(conversion.level) or not _decision(conversion.decision):
             raise MeasurementError(f"conversion {index} has a bad level or decision: {conversion}")
         code = conversion.code
@@ -132,10 +136,14 @@ def fit_path(levels, decisions, codes, previous, step_pct):
         raise MeasurementError(f"levels spread by less than {MIN_LEVEL_SPREAD_V} V within the regions, "
                                "the slope is not determined")
     if previous is not None:
-        spread = _independent_rms(previous, np.column_stack([levels, indicators]))
+        spread = _independent_rms(previous[:, 0], np.column_stack([levels, indicators, previous[:, 1]]))
         if spread < MIN_PREVIOUS_SPREAD_LSB:
             raise MeasurementError(f"previous codes move by {spread:.1f} LSB apart from the levels, "
                                    "the memory term is not determined")
+        spread = _independent_rms(previous[:, 1], np.column_stack([levels, indicators, previous[:, 0]]))
+        if spread < MIN_PREVIOUS_DECISION_SPREAD:
+            raise MeasurementError(f"previous decisions vary by {spread:.2f} apart from the levels and codes, "
+                                   "the decision memory term is not determined")
     solution, *_ = np.linalg.lstsq(matrix, codes, rcond=None)
 
     # jumps across the transitions
@@ -163,8 +171,11 @@ def fit_path(levels, decisions, codes, previous, step_pct):
 def trim_codes(conversions, step_pct=TRIM_STEP_PCT, memory=False):
     """Each path's gain, jumps and trim code from a record in tester order.
 
-    With memory, the previous conversion's code (less mid code) is a
-    regressor, so the record's first conversion only serves as a predecessor.
+    With memory, the previous conversion's code (less mid code) and its
+    decision are regressors, since charge left from the other path's residue
+    and from its DAC switches both reach the next residue. The record's first
+    conversion then only serves as a predecessor, as does every conversion
+    that is not judged (the first ones after a reset).
     """
     check_conversions(conversions)
     if not (_real(step_pct) and step_pct > 0):
@@ -173,8 +184,11 @@ def trim_codes(conversions, step_pct=TRIM_STEP_PCT, memory=False):
     levels = np.array([conversion.level for conversion in conversions], dtype=float)
     decisions = np.array([conversion.decision for conversion in conversions])
     codes = np.array([conversion.code for conversion in conversions], dtype=float)
-    previous = np.concatenate(([np.nan], codes[:-1] - BACKEND_MID))
-    used = np.isfinite(previous) if memory else np.ones(len(codes), dtype=bool)
+    previous = np.column_stack([np.concatenate(([np.nan], codes[:-1] - BACKEND_MID)),
+                                np.concatenate(([np.nan], decisions[:-1]))])
+    used = np.array([conversion.judged for conversion in conversions])
+    if memory:
+        used &= np.isfinite(previous[:, 0])
 
     results = {}
     for path in PATHS:
@@ -189,8 +203,9 @@ def trim_codes(conversions, step_pct=TRIM_STEP_PCT, memory=False):
 def ramped_record(samples, steps=64):
     """Back-end conversions of a level sequence, repeated once for each step of the ramp.
 
-    samples holds (path, level, decision, residue) in the order they were
-    converted, so that each conversion keeps its predecessor in every pass.
+    samples holds (path, level, decision, residue, judged) in the order they
+    were converted, so that each conversion keeps its predecessor in every pass.
     """
-    ramps = [backend_records(path, level, decision, residue, steps) for path, level, decision, residue in samples]
+    ramps = [backend_records(path, level, decision, residue, steps, judged=judged)
+             for path, level, decision, residue, judged in samples]
     return [ramp[step] for step in range(steps) for ramp in ramps]

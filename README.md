@@ -87,4 +87,6 @@ make test
 
 The drawn core, thurs_core, is built by `make layout` from its Magic script `layout/thurs_core.tcl` into `build/gds/` (`make test` builds it first), and `signoff/thurs_core.toml` signs it off alone: DRC, LVS, the trim bench on its extracted netlist and the bit-net coupling of DR-13. `make png` draws `doc/thurs_core_layout.png`. Every bench of `signoff/thurs.toml` simulates the core's extracted netlist.
 
-One bench at one corner is `make bench BENCH=stability CORNER=ss_hot`. `make review` runs the design-review benches (sequence, trim change and the block benches at the four corners) and `make crossings` each block's shortest bench at the crossings of the ranges, recorded in `doc/design_review.rst`. The tools needed are ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, signoff, GNU make, Python 3 with the packages in `requirements.txt`, and the IHP SG13G2 kit under `PDK_ROOT`.
+The real-number model of both paths is in `model/` and the logic in `rtl/`. `make model` runs the model on a typical parameter file, `make model-seeds` runs the model bench over the eight mismatch seeds at tt, `make logic` runs the logic bench and reset test in Icarus, and `make flow` runs the logic through the OpenROAD flow. `make plots` makes the bench runs behind the datasheet's curves and draws them into `doc/`. The datasheet is `doc/datasheet.rst`.
+
+One bench at one corner is `make bench BENCH=stability CORNER=ss_hot`. `make review` runs the design-review benches (sequence, trim change and the block benches at the four corners) `make crossings` each block's shortest bench at the crossings of the ranges, and `make sine-run` a 9 MHz sine through the stage at ss_cold, all recorded in `doc/design_review.rst`. The tools needed are ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, signoff, GNU make, Python 3 with the packages in `requirements.txt`, and the IHP SG13G2 kit under `PDK_ROOT`.
