@@ -193,7 +193,158 @@ A word appears two clock edges after its sample. The first word after reset is t
 5. Performance
 ==============
 
-RESULTS_PLACEHOLDER
+The figures below come from the CI sign-off run of 2026-12-21 (``bash .ci/run`` in a fresh clone of commit 7a192be), which printed every row at every corner. The stage-level benches (stage, settling, decision, agreement and the model's own stage run) simulate the extracted core with the other blocks as schematic netlists, and the trim bench the extracted core alone. The rows of the model come from the real-number model with its parameters from those block runs. Mismatch is simulated only where a row names seeds, at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 12 9 9 9 9
+
+   * - Row
+     - Bench and netlist
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Gain error after trim (%)
+     - stage, extracted core
+     - at most 0.2
+     - 0.023
+     - 0.020
+     - 0.014
+     - 0.007
+   * - Gain mismatch after trim, 8 seeds (%)
+     - stage, extracted core
+     - at most 0.1
+     - 0.070 (seed 3)
+     - 
+     - 
+     - 
+   * - Offset difference, untrimmed, 8 seeds (mV)
+     - stage, extracted core
+     - at most 0.5
+     - 0.729 (seed 3)
+     - 
+     - 
+     - 
+   * - Residue error, both paths (LSB)
+     - stage, extracted core
+     - 0.5 at tt, 1.0
+     - 0.305
+     - 0.344
+     - 0.362
+     - 0.433
+   * - Power at 40 MS/s (mW)
+     - stage, extracted core
+     - at most 4
+     - 1.438
+     - 
+     - 
+     - 
+   * - Settling error, 0.8 V step, 40 MS/s (mV)
+     - settling, extracted core
+     - at most 0.4
+     - 0.028
+     - 0.036
+     - 0.012
+     - 0.038
+   * - Settling error at 50 MS/s, stretch (mV)
+     - settling, extracted core
+     - at most 0.4
+     - 0.027
+     - 0.234
+     - 0.349
+     - 0.075
+   * - Comparator threshold error, 20 seeds (mV)
+     - comparator, schematic
+     - at most 40
+     - 22.9
+     - 20.6
+     - 24.5
+     - 22.9
+   * - Threshold shift inside the stage (mV)
+     - decision, extracted core
+     - at most 13
+     - 7
+     - 6
+     - 
+     - 6
+   * - SNDR, 8.975 MHz at -0.5 dBFS (dB)
+     - model
+     - at least 56
+     - 58.66
+     - 58.98
+     - 58.50
+     - 57.98
+   * - SFDR, stretch (dBc)
+     - model
+     - at least 70
+     - 71.44
+     - 73.26
+     - 73.47
+     - 69.93
+   * - Model against transistors, 16 levels (mV)
+     - agreement, model and extracted core
+     - at most 0.5
+     - 0.135
+     - 0.161
+     - 0.172
+     - 0.195
+   * - Trim range about code 64 (%)
+     - trim, extracted core
+     - at least 1.5
+     - 1.861
+     - 1.862
+     - 1.862
+     - 1.859
+   * - Largest trim step (%)
+     - trim, extracted core
+     - at most 0.05
+     - 0.0355
+     - 0.0353
+     - 0.0353
+     - 0.0358
+   * - Loop phase margin (deg)
+     - stability, schematic
+     - at least 60
+     - 66.8
+     - 76.1
+     - 69.2
+     - 62.5
+   * - Common-mode loop phase margin (deg)
+     - stability, schematic
+     - at least 45
+     - 48.8
+     - 52.8
+     - 52.6
+     - 47.1
+   * - Bias start-up (us)
+     - startup, schematic
+     - at most 2
+     - 0.098
+     - 0.119
+     - 0.116
+     - 0.078
+   * - Input noise, estimate from .noise (uV rms)
+     - noise, schematic
+     - none
+     - 181.8
+     - 168.2
+     - 193.6
+     - 208.3
+   * - Smallest bootstrap margin (mV)
+     - stress, schematic
+     - at least 0
+     - 39.2
+     - 32.7
+     - 28.5
+     - 38.9
+
+The offset difference misses its limit on seed 3 (0.729 mV untrimmed), and the other seven seeds lie between 0.037 mV and 0.477 mV. Three design attempts on the bottom-plate and summing switches are recorded in the core notes, and the row stays open in ``signoff/pending``. The SFDR stretch row misses by 0.07 dB at ff_hot (section 6).
+
+The bootstrap margins are taken against avss - 0.1 V, avdd + 0.1 V and 1.05 times the supply, and are also held at ff, 1.26 V and -20 C (40 mV). The crossings of the ranges that the corners do not pair hold the OTA's smallest headroom at 52.7 mV (ss devices, bcs resistors, 1.14 V, 85 C) and the gap between the amplify phases at 0.317 ns to 0.355 ns. The drawn core passes DRC and LVS in its own sign-off, with a largest coupling of 0.040 fF from a trim bit net to a summing-side plate.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the input noise is an estimate from .noise of the amplifying configuration plus the sampled kT/C. The model applies it as a Gaussian draw for each sample.
 
 6. Real-number model
 ====================
@@ -225,12 +376,230 @@ The model bench (``benches/model.py``) takes every parameter from block simulati
 
 The model then picks each path's code with the trim procedure from its own back-end codes, converts a coherent tone of 8.975 MHz (bin 919 of 4096) at -0.5 dBFS and reports SNDR and SFDR. No mismatch is added at a nominal corner, so the spectrum holds the systematic differences of the two paths at that corner.
 
-MODEL_PLACEHOLDER
+The parameters below are those of the CI sign-off run of commit 7a192be at each corner. The DAC step and the memory are the ones at code 64 and the offsets are referred to the residue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Gain of A and B at code 64
+     - 1.99980, 1.99866
+     - 1.99983, 1.99891
+     - 1.99933, 1.99848
+     - 1.99912, 1.99771
+   * - DAC step of A and B (V)
+     - 0.40037, 0.39980
+     - 0.40033, 0.39986
+     - 0.40025, 0.39978
+     - 0.40028, 0.39962
+   * - Residue offset of A and B (mV)
+     - -0.219, -0.508
+     - -0.071, -0.300
+     - -0.155, -0.376
+     - -0.429, -0.769
+   * - Memory of A and B (%)
+     - 0.080, 0.059
+     - 0.081, 0.056
+     - 0.087, 0.063
+     - 0.093, 0.075
+   * - Decision memory of A and B (mV)
+     - -0.231, -0.100
+     - -0.236, -0.077
+     - -0.223, -0.084
+     - -0.221, -0.107
+   * - Trim step of A and B (%)
+     - 0.0306, 0.0309
+     - 0.0306, 0.0309
+     - 0.0306, 0.0309
+     - 0.0305, 0.0309
+   * - Natural frequency (GHz) and damping
+     - 0.183, 0.733
+     - 0.210, 0.992
+     - 0.156, 0.784
+     - 0.197, 0.652
+   * - Slew rate (V/ns)
+     - 0.191
+     - 0.133
+     - 0.161
+     - 0.244
+   * - Input switch resistance (ohm) and tracking capacitance (pF)
+     - 48.3, 0.295
+     - 59.7, 0.329
+     - 60.7, 0.334
+     - 45.8, 0.262
+   * - Comparator thresholds (mV)
+     - 102.4, -100.1
+     - 101.3, -99.9
+     - 101.9, -99.5
+     - 102.8, -100.1
+   * - Input noise estimate (uV rms)
+     - 181.8
+     - 168.2
+     - 193.6
+     - 208.3
+
+The codes picked by the trim procedure from the model's back-end codes, and the spectrum of the 4096-point tone record, are given below for the same run. Every tone level is relative to the signal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Trim codes of A and B
+     - 62, 62
+     - 62, 63
+     - 61, 62
+     - 62, 60
+   * - Noise (dBc)
+     - -59.1
+     - -59.3
+     - -58.8
+     - -58.6
+   * - fs/2 tone (dBc)
+     - -71.4
+     - -73.3
+     - -73.5
+     - -70.5
+   * - fs/2 - fin spur (dBc)
+     - -73.5
+     - -77.9
+     - -76.1
+     - -69.9
+   * - Harmonics 2 and 3 (dBc)
+     - -90.2, -76.8
+     - -86.1, -75.9
+     - -85.5, -75.8
+     - -89.8, -76.0
+   * - Harmonics 4 and 5 (dBc)
+     - -95.1, -83.7
+     - -87.3, -86.3
+     - -85.6, -84.7
+     - -89.8, -82.8
+   * - SNDR (dB)
+     - 58.66
+     - 58.98
+     - 58.50
+     - 57.98
+   * - SFDR (dBc)
+     - 71.44
+     - 73.26
+     - 73.47
+     - 69.93
+
+The noise is the largest term at every corner and sets the SNDR. The fs/2 - fin spur, which sets the SFDR at tt and ff_hot, comes from the difference of the two paths' DAC steps (0.14% at tt, 0.17% at ff_hot), which the gain trim cannot remove because a code scales a path's gain and DAC step together. With path B's DAC step set equal to path A's in the ff_hot parameters of an earlier model run, the spur fell to -76.9 dBc. The fs/2 tone follows the offset difference of the paths.
+
+The model bench over the eight mismatch seeds at tt (``make model-seeds``, run on commit 7a192be) gives the figures below. Each seed takes its parameters from its own block runs with mismatch, and its tone record and spectrum stay in its run folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Seed
+     - Codes A, B
+     - Noise (dBc)
+     - fs/2 (dBc)
+     - fs/2 - fin (dBc)
+     - SNDR (dB)
+     - SFDR (dBc)
+   * - 1
+     - 63, 62
+     - -59.1
+     - -63.5
+     - -73.4
+     - 57.55
+     - 63.49
+   * - 2
+     - 64, 61
+     - -58.9
+     - -67.5
+     - -68.1
+     - 57.77
+     - 67.49
+   * - 3
+     - 63, 63
+     - -59.0
+     - -59.0
+     - -74.5
+     - 55.87
+     - 58.97
+   * - 4
+     - 63, 62
+     - -59.2
+     - -81.5
+     - -74.4
+     - 58.87
+     - 74.36
+   * - 5
+     - 64, 61
+     - -59.2
+     - -64.3
+     - -68.7
+     - 57.59
+     - 64.34
+   * - 6
+     - 61, 62
+     - -59.2
+     - -96.1
+     - -80.6
+     - 58.99
+     - 74.13
+   * - 7
+     - 63, 60
+     - -59.2
+     - -69.0
+     - -67.4
+     - 58.14
+     - 67.42
+   * - 8
+     - 62, 61
+     - -59.1
+     - -77.2
+     - -71.0
+     - 58.66
+     - 70.95
+
+With mismatch the fs/2 tone from the paths' offset difference becomes the largest spur on most seeds. On seed 3, whose untrimmed offset difference of 0.729 mV misses its row on the transistors, it reaches -59.0 dBc and the SNDR falls to 55.87 dB, below the 56 dB that the specification asks at the corners. The other seven seeds keep 57.55 dB or more.
+
+The agreement bench converts 16 levels (8 a path, in an order in which path A always takes a full 0.8 V output step) on the transistors and in the model, both at code 64, with the model's parameters from its own block runs at the corner and no model noise. The largest residue difference is 0.135 mV at tt, 0.161 mV at ss_cold, 0.173 mV at ss_hot and 0.195 mV at ff_hot, against 0.5 mV.
 
 7. Logic and flow
 =================
 
-LOGIC_PLACEHOLDER
+The logic (``rtl/``) is synthesisable SystemVerilog of 53 flip-flops and 105 cells (3455 um2 after synthesis), clocked by the 40 MHz conversion clock. It was placed and routed by the stock OpenROAD flow scripts for ihp-sg13g2 (``benches/flow.py``, settings in ``flow/``) with a 25 ns clock and a 5% derate, each Liberty corner timed on its own. The figures below come from the same CI sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Limit
+     - Value
+   * - Failed checks of the testbench around the model
+     - 0
+     - 0
+   * - Outputs unknown after reset (Icarus)
+     - 0
+     - 0
+   * - Worst slack, slow corner, 1.08 V and 125 C (ns)
+     - at least 0
+     - 0.209
+   * - Worst slack, fast corner, 1.32 V and -40 C (ns)
+     - at least 0
+     - 0.134
+   * - Routing and antenna violations
+     - 0
+     - 0
+
+The worst slack at both corners is on hold. The setup slack is 4.64 ns at the slow corner. The testbench drives the logic from the real-number model with a coherent sine and DC levels on both paths, checks every word against the model's own word for the same sample, and counts as a failure any trim output that changes at an edge other than the one that starts its path's sampling. The reset test drives every input unknown and then random, and counts each output bit that is unknown after reset. The flow's own LVS step does not run as installed, so the routed block is judged on the flow's DRC and antenna reports.
 
 8. Curves
 =========
@@ -264,4 +633,11 @@ The curves below are drawn by ``make plots`` from bench runs made for them. Each
 9. Open items
 =============
 
-OPEN_PLACEHOLDER
+Every row that is not met and every finding still open is listed in ``signoff/pending``, which CI prints. The items that bear on a user of the macro are:
+
+- The offset difference between the paths misses the 0.5 mV limit on one of eight mismatch seeds (0.729 mV), which would give a fs/2 tone of about -57 dBc on that sample.
+- The SFDR stretch target of 70 dBc is missed by 0.07 dB at ff_hot, set by the difference of the two paths' DAC steps.
+- Each residue keeps 0.06% to 0.10% of the previous residue of the other path, against the 0.02% of the plan, through the coupling of the two paths' trim arrays in the drawn core.
+- In the running stage a trim code step near code 64 can move the gain by up to 0.05% more or less than the trim deck's 0.031%, and by the wrong sign from 64 to 65 on path A at tt. The trim procedure's pick from one run at code 64 therefore leaves the gain up to about one step off the best code. Gain error and gain mismatch stay within their limits at every corner and seed.
+- A change of one path's trim code kicks the other path's residue if it happens while that path amplifies. The logic changes a code only at the edge that starts its own path's sampling, which is also the edge that starts the other path's amplification.
+- The CI run takes longer than the 30 minutes that it aims at (design review record, section 2.7).

@@ -635,7 +635,7 @@ Seeds 3 and 7 are the two on which path A stays at code 64 while path B moves, a
 2.7 CPU time
 ------------
 
-The CI sign-off run of commit 6cb63f5 took 42.7 minutes on 8 cores and 263 CPU minutes, against the 30 minutes and 200 CPU minutes of DR-16. The run time of each bench, from its run folders in build/signoff, is given below.
+The CI sign-off run of commit 7a192be took 68.2 minutes on 8 cores and 373 CPU minutes, against the 30 minutes and 200 CPU minutes of DR-16. The benches of the stage's configuration took 43.6 minutes of that, and the tests, the layout, the four planted faults and the core's own sign-off the rest. The faults (22 minutes) ran beside the runs of the datasheet's curves and of the model over the seeds on the same machine, which lengthened them. The run time of each bench, from its run folders in build/signoff, is given below.
 
 .. list-table::
    :header-rows: 1
@@ -645,33 +645,39 @@ The CI sign-off run of commit 6cb63f5 took 42.7 minutes on 8 cores and 263 CPU m
      - Minutes
    * - stage (four corners, eight seeds at tt)
      - 12
-     - 180.2
+     - 150.4
+   * - agreement
+     - 4
+     - 55.7
+   * - model
+     - 4
+     - 37.6
    * - decision
      - 3
-     - 32.6
-   * - comparator (20 seeds at four corners)
-     - 80
-     - 18.7
+     - 30.7
    * - stress
      - 5
-     - 16.5
+     - 17.9
+   * - comparator (20 seeds at four corners)
+     - 80
+     - 16.2
    * - settling
      - 4
-     - 12.8
+     - 12.6
    * - crossings
      - 1
-     - 7.9
+     - 7.0
    * - trim
      - 4
-     - 4.0
-   * - startup, stability, noise
-     - 12
-     - 0.8
-   * - core sign-off (trim, coupling)
-     - 8
-     - 4.6
+     - 3.6
+   * - flow (two threads)
+     - 1
+     - 2.2
+   * - startup, stability, noise, logic
+     - 13
+     - 0.9
 
-The stage dominates. Its holds now repeat the pick's 8 levels a path (18 phases in place of 34 at a corner), the comparator bench runs at TMAX 0.5 ns, the settling bench on trap and the clock generator bench at TMAX 0.2 ns, each with its figures unchanged within the bounds in its comments. Eight runs side by side take about 1.7 times as long each as one alone, so the run minutes fell less than the phases did. The fourteen attempts on the stage are recorded in the stage bench notes, and the CI time is listed as open.
+The stage still dominates, and the model and agreement benches add 93 minutes, most of it their own stage runs: the model bench's parameter run of 8 levels a path, and the agreement bench's parameter run and its run of 16 other levels. At about 9.4 minutes for a model run and 13.9 for an agreement run they exceed the few CPU minutes that the plan gives them. Eight runs side by side take about 1.7 times as long each as one alone, so the run minutes stand above CPU time on an idle machine. The fourteen attempts on the stage are recorded in the stage bench notes, and the CI time is listed as open.
 
 2.8 Sine at 9 MHz through the stage
 -----------------------------------
@@ -713,3 +719,46 @@ The sine bench converts a coherent tone of 9.375 MHz (15 cycles in 64 conversion
 The two paths sample 0.1 ps apart, and the image at fs/2 - fin stays at -91 dBc. The fit has no term that follows the level. A delay that moved by 5 ps over the swing would alone leave 0.22 mV at the steepest points of the sine, where the residue moves by 44.5 mV/ns, but the largest misfits sit near the ends of the swing, where the slope is small. The stage's own third harmonic is -77 dBc before the back end. Quantisation holds the SNDR of the words near 61 dB, and an ideal stage on the same edges gives no more. The tone at fs/2 comes from the differences between the two paths' offsets, since the ideal stage has none.
 
 Four of the 64 decisions differ from those of ideal comparators at the edge. The comparators latch about 1.6 ns after the edge, when the input has moved by up to 34 mV at this frequency, and those four residues stay within 0.26 V, inside the redundancy of the stage.
+
+2.9 Model, agreement and logic
+------------------------------
+
+The model bench takes each path's parameters from block runs at the corner (the stage at code 64 with 8 levels a path, the trim, stability, switch, comparator and noise decks, and the stability deck's configuration stepped by 0.8 V for the slew rate), picks the codes with the trim procedure from the model's own back-end codes and converts a coherent tone. The agreement bench takes the same parameters without those that DC levels at code 64 do not use, and compares the model with a transistor run at 16 other levels, in an order in which path A always takes a full 0.8 V step (DR-14). The figures below are from the CI sign-off run of commit 7a192be. The datasheet gives every parameter and the spectra.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - SNDR (dB)
+     - 58.66
+     - 58.98
+     - 58.50
+     - 57.98
+   * - SFDR, stretch (dBc)
+     - 71.44
+     - 73.26
+     - 73.47
+     - 69.93
+   * - Largest model less transistor residue (mV)
+     - 0.135
+     - 0.161
+     - 0.173
+     - 0.195
+   * - Closed-loop natural frequency (GHz) and damping
+     - 0.183, 0.733
+     - 0.210, 0.992
+     - 0.156, 0.784
+     - 0.197, 0.652
+   * - Slew rate (V/ns)
+     - 0.191
+     - 0.133
+     - 0.161
+     - 0.244
+
+Over the agreement's 16 levels the model's settling leaves under 1 uV at every corner, and the differences come from the fit of the parameter run, whose 8 levels a path leave misfits of 0.01 mV to 0.12 mV in the stage bench's own fits of the same run, and from the part of the memory that the fit does not carry. The transistors' settling error at ss_hot is 0.012 mV (settling bench), well below the 0.33 mV of the plan's DR-14 case, because the loop now settles for 22 ns at a beta fu of 93 MHz.
+
+The logic bench ran 1065 words against the model with 229 trim changes and found no failure, the reset test found no unknown output, and the flow closed with 0.209 ns and 0.134 ns of hold slack at the slow and fast corners and no violation. The planted logic fault, which loads the codes at the edge that starts amplification, was caught with 475 failures in its own run. The planted circuit fault, which loses one 2 um finger of path B's p-side summing switch, moves path B's residue offset by 6.6 mV and drops the model's SNDR to 43.9 dB at tt and 42.2 dB at ff_hot (model bench runs of the fault's own checks).

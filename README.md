@@ -26,48 +26,48 @@ Each block is one SPICE subcircuit in `circuit/`. The top, `circuit/thurs_stage.
 
 ## 2. Results
 
-The figures below come from the CI sign-off run of 2026-12-21 (`bash .ci/run` in a fresh clone of commit 6cb63f5), which printed each row of the specification at each corner. Rows of the stage-level benches (stage, decision, settling) simulate the extracted core with the other blocks as schematic netlists, and the trim rows the extracted core alone; every other row simulates the schematic. Mismatch is simulated only where the row says so.
+The datasheet, `doc/datasheet.rst`, gives every row of the specification at each corner with the bench and netlist that made it, the model's parameters and spectra, the logic and the curves. Its figures come from the CI sign-off run of 2026-12-21 (`bash .ci/run` in a fresh clone of commit 7a192be). The binding rows of that run are summarised below, worst over the corners. The stage-level benches simulate the extracted core with the other blocks as schematic netlists, the model takes its parameters from block runs on the same netlists at each corner, and mismatch is simulated only where the row says so.
 
-| Row | Bench | Netlist | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|---|
-| Gain error after trim (%) | stage | extracted core | at most 0.2 | 0.023 | 0.020 | 0.014 | 0.007 |
-| Residue error, both paths, 8 levels (LSB) | stage | extracted core | 0.5 at tt, 1.0 | 0.305 | 0.344 | 0.362 | 0.433 |
-| Power, 40 MS/s (mW) | stage | extracted core | at most 4 | 1.438 | | | |
-| Gain mismatch after trim, 8 seeds (%) | stage | extracted core | at most 0.1 | 0.070 worst | | | |
-| Offset difference, untrimmed, 8 seeds (mV) | stage | extracted core | at most 0.5 | 0.729 worst (missed) | | | |
-| Comparator threshold shift inside the stage (mV) | decision | extracted core | at most 13 | 7 | 6 | | 6 |
-| Settling error, 0.8 V step, 40 MS/s (mV) | settling | extracted core | at most 0.4 | 0.028 | 0.036 | 0.012 | 0.038 |
-| Settling error, 50 MS/s, stretch (mV) | settling | extracted core | at most 0.4 | 0.027 | 0.234 | 0.349 | 0.075 |
-| Comparator threshold error, 20 seeds (mV) | comparator | schematic | at most 40 | 22.9 | 20.6 | 24.5 | 22.9 |
-| Trim range about code 64 (%) | trim | extracted core | at least 1.5 | 1.861 | 1.862 | 1.862 | 1.859 |
-| Largest trim step (%) | trim | extracted core | at most 0.05 | 0.0355 | 0.0353 | 0.0353 | 0.0358 |
-| Loop phase margin (deg) | stability | schematic | at least 60 | 66.8 | 76.1 | 69.2 | 62.5 |
-| CM loop phase margin (deg) | stability | schematic | at least 45 | 48.8 | 52.8 | 52.6 | 47.1 |
-| Bias start-up (us) | startup | schematic | at most 2 | 0.098 | 0.119 | 0.116 | 0.078 |
-| Smallest bootstrap stress margin (mV) | stress | schematic | at least 0 | 39 | 33 | 28 | 39 |
-| Input noise, estimate from .noise and kT/C (uV rms) | noise | schematic | none | 181.8 | 168.2 | 193.6 | 208.3 |
+| Row | Bench | Limit | Worst | Where |
+|---|---|---|---|---|
+| Gain error after trim (%) | stage, extracted core | at most 0.2 | 0.023 | tt |
+| Gain mismatch after trim, 8 seeds (%) | stage, extracted core | at most 0.1 | 0.070 | tt, seed 3 |
+| Offset difference, untrimmed, 8 seeds (mV) | stage, extracted core | at most 0.5 | 0.729 (missed) | tt, seed 3 |
+| Comparator threshold error, 20 seeds (mV) | comparator, schematic | within 40 | 24.5 | ss_hot |
+| Settling error, 40 MS/s (mV) | settling, extracted core | at most 0.4 | 0.038 | ff_hot |
+| Power (mW) | stage, extracted core | at most 4 | 1.438 | tt |
+| SNDR at 8.975 MHz, -0.5 dBFS (dB) | model | at least 56 | 57.98 | ff_hot |
+| Residue error (LSB) | stage, extracted core | 0.5 at tt, 1.0 | 0.305, 0.433 | tt, ff_hot |
+| Model against transistors (mV) | agreement | at most 0.5 | 0.195 | ff_hot |
+| Trim range, largest step (%) | trim, extracted core | 1.5, 0.05 | 1.859, 0.0358 | ff_hot |
+| Loop and CM loop phase margin (deg) | stability, schematic | 60, 45 | 62.5, 47.1 | ff_hot |
+| Bias start-up (us) | startup, schematic | at most 2 | 0.119 | ss_cold |
+| Logic bench failures, unknowns after reset | logic, Icarus | 0, 0 | 0, 0 | |
+| Flow slack slow, fast (ns), violations | flow | 0, 0, 0 | 0.209, 0.134, 0 | |
+| SFDR, stretch (dBc) | model | at least 70 | 69.93 (missed) | ff_hot |
+| Settling at 50 MS/s, stretch (mV) | settling, extracted core | at most 0.4 | 0.349 | ss_hot |
 
-The drawn core's own sign-off (`signoff/thurs_core.toml`, same run) passes DRC and LVS, with a largest trim step of 0.0353% to 0.0358% on the extracted core over the four corners and a largest coupling of 0.0397 fF from a trim bit net to a summing-side plate, against 0.05 fF. The crossings bench holds the OTA headroom at 52.7 mV (ss devices, bcs resistors, 1.14 V, 85 C) and the gap between the amplify phases at 0.317 ns to 0.355 ns (ff at 1.26 V and -20 C, ss with bcs passives at 1.14 V and 85 C). The bootstrap stress rows are also held at ff, 1.26 V and -20 C, with 40 mV of margin.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the model is an estimate from .noise of the amplifying configuration plus the sampled kT/C. Every row that is not met, every plan figure that is missed and every finding still open is listed in `signoff/pending`, which CI prints.
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from .noise of the amplifying configuration plus the sampled kT/C. SNDR, SFDR and the model's agreement with the transistors need the real-number model, which is not built yet. Every row that is not met, every plan figure that is missed and every part not built yet is listed in `signoff/pending`, which CI prints.
+The stage bench runs one ngspice process per corner and seed. It converts 8 levels on each path at 40 MS/s with trim code 64 at 1.2 V and 27 C, and picks each path's code with the trim procedure from the residues quantised by an ideal 9-bit back end, as a tester reads them. It then converts the same 8 levels on each path at the corner's supply and temperature with the picked codes. Each path's predecessors take both signs in a varied order, and both the procedure and the stage's own fit carry the previous residue and decision as terms of their own. The residue error is taken against 2 Vin - D VR with the decision that the stage itself made, after the path's offsets are removed, and is given in 10-bit LSB at the input (0.78 mV). A mismatch seed is judged on its gain mismatch after trim and on its untrimmed offset difference, from the run at codes 64.
 
-The stage bench runs one ngspice process per corner and seed. It converts 8 levels on each path at 40 MS/s with trim code 64 at 1.2 V and 27 C, picks each path's code from the fitted gain, and then converts the same 8 levels on each path at the corner's supply and temperature with the picked codes. Each path's predecessors take both signs in a varied order, and the fit carries the previous residue and decision as terms of their own, so each path's memory coefficient and DAC step are printed. The residue error is taken against 2 Vin - D VR with the decision that the stage itself made, after the path's offsets are removed, and is given in 10-bit LSB at the input (0.78 mV). A mismatch seed is judged on its gain mismatch after trim and on its untrimmed offset difference, from the run at codes 64.
-
-The time of each bench in the CI run, from its run folders in `build/signoff` (`python3 -m thurs.runtimes`, printed after the sign-off), is given below. The runs are single-threaded, and their wall time stands for CPU time within the machine's load.
+The time of each bench in the CI run, from its run folders in `build/signoff` (`python3 -m thurs.runtimes`, printed after the sign-off), is given below. The runs are single-threaded except the flow's, and their wall time stands for CPU time within the machine's load.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| stage (4 corners and 8 seeds at tt) | 12 | 180.2 |
-| decision | 3 | 32.6 |
-| comparator (20 seeds at 4 corners) | 80 | 18.7 |
-| stress | 5 | 16.5 |
-| settling | 4 | 12.8 |
-| crossings | 1 | 7.9 |
-| trim | 4 | 4.0 |
-| startup, stability, noise | 12 | 0.8 |
-| core sign-off (trim, coupling) | 8 | 4.6 |
+| stage (4 corners and 8 seeds at tt) | 12 | 150.4 |
+| agreement | 4 | 55.7 |
+| model | 4 | 37.6 |
+| decision | 3 | 30.7 |
+| stress | 5 | 17.9 |
+| comparator (20 seeds at 4 corners) | 80 | 16.2 |
+| settling | 4 | 12.6 |
+| crossings | 1 | 7.0 |
+| trim | 4 | 3.6 |
+| flow (two threads) | 1 | 2.2 |
+| startup, stability, noise, logic | 13 | 0.9 |
 
-In all the run took 42.7 minutes on 8 cores and 263 CPU minutes by `time`, against a budget of 30 minutes and 200 CPU minutes, which is listed as open. With eight runs side by side each stage run takes about 1.7 times as long as alone, 15.6 minutes at tt for its pick and hold.
+In all the run took 68.2 minutes on 8 cores and 373 CPU minutes by `time`, against a budget of 30 minutes and 200 CPU minutes, which is listed as open. The benches of `signoff/thurs.toml` took 43.6 minutes of it, and the tests, the layout, the four planted faults and the core's own sign-off the rest. The faults (22 minutes) ran beside the runs of the datasheet's curves and of the model over the seeds on the same machine, which lengthened them.
 
 ## 3. Use
 
