@@ -32,7 +32,9 @@ def write_parameters(path, values):
     """One `name value` line each, in the order given."""
     lines = []
     for name, value in values.items():
-        if isinstance(value, numbers.Integral) and not isinstance(value, bool):
+        if isinstance(value, bool):
+            raise MeasurementError(f"model parameter {name} is {value!r}")
+        if isinstance(value, numbers.Integral):
             lines.append(f"{name:<20} {int(value)}")
         elif isinstance(value, numbers.Real) and math.isfinite(value):
             lines.append(f"{name:<20} {float(value)!r}")
