@@ -45,6 +45,8 @@ The trim procedure converts a set of known DC levels on both paths while the sou
 
 rst_n is asynchronous and active low. It clears the clock divider, the comparator and decision latches (D = 0) and the logic. The logic releases its registers through a two-stage synchroniser. The stage converts correctly from the third clock edge after rst_n rises, and the first valid word appears at code_valid.
 
+After power-up, rst_n must be released no earlier than 1 us after the supplies reach 98% of their level, so that vcmi has settled. vcmi, the OTA input common mode, charges its decoupling from the buffer's 45 uA, overshoots, and comes within 1 mV of its final level 0.63 us after the supply at ss_cold, the slowest of the four corners (start-up bench with a 10 ns supply ramp, run by ``signoff sim`` on commit 1a89e50 on 2026-12-22). The bias current start-up time of section 5 does not include vcmi.
+
 3. Pins
 =======
 
@@ -318,7 +320,7 @@ The figures below come from the CI sign-off run of 2026-12-21 (``bash .ci/run`` 
      - 52.8
      - 52.6
      - 47.1
-   * - Bias start-up (us)
+   * - Bias current start-up (us)
      - startup, schematic
      - at most 2
      - 0.098

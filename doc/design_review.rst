@@ -165,6 +165,11 @@ The plan of the stage was reviewed before design work against the requirements a
      - Blocks conversion after every reset.
      - The slow node was vcmi behind its saturated buffer (R3-5). The start file sets every capacitor that holds a level for longer than a phase.
      - Stage bench. The stage converts from the third clock edge after rst_n rises (57 ns), at tt and ss_cold.
+   * - R3-10
+     - The datasheet let rst_n go 0.1 us after power-up, before vcmi settles, and residues were then off by up to 1.5 mV.
+     - Misleads users.
+     - A 1 us wait before rst_n, datasheet section 2.3.
+     - Start-up bench vcmi trace, ss_cold.
 
 
 2. Recorded runs
@@ -337,7 +342,7 @@ Each block's shortest bench was run once at the crossings of the ranges by ``mak
      - 52.4
      - 47.2
      - 45.0
-   * - Bias start-up (us)
+   * - Bias current start-up (us)
      - 0.119
      - 0.092
      - 0.099

@@ -41,7 +41,7 @@ The datasheet, `doc/datasheet.rst`, gives every row of the specification at each
 | Model against transistors (mV) | agreement | at most 0.5 | 0.195 | ff_hot |
 | Trim range, largest step (%) | trim, extracted core | 1.5, 0.05 | 1.859, 0.0358 | ff_hot |
 | Loop and CM loop phase margin (deg) | stability, schematic | 60, 45 | 62.5, 47.1 | ff_hot |
-| Bias start-up (us) | startup, schematic | at most 2 | 0.119 | ss_cold |
+| Bias current start-up (us) | startup, schematic | at most 2 | 0.119 | ss_cold |
 | Logic bench failures, unknowns after reset | logic, Icarus | 0, 0 | 0, 0 | |
 | Flow slack slow, fast (ns), violations | flow | 0, 0, 0 | 0.209, 0.134, 0 | |
 | SFDR, stretch (dBc) | model | at least 70 | 69.93 (missed) | ff_hot |
