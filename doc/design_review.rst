@@ -154,7 +154,7 @@ The plan of the stage was reviewed before design work against the requirements a
      - ``tran 20p`` held ngspice's internal step at 20 ps.
      - Blocks the CI time.
      - TMAX of 1 ns, a save list, trap integration with a charge tolerance of 30 aC, and the pick's run continued as the hold where codes and conditions allow.
-     - Before and after runs in the stage bench notes (fourteen attempts). Holds of 8 levels a path at every corner, and the save list, which ``delete all`` had dropped, set again before each run. The run at tt, pick and hold, took 15.6 minutes in the CI run against 8 and is listed as open, section 2.7.
+     - Before and after runs in the stage bench notes (fourteen attempts). Holds of 8 levels a path at every corner, and the save list, which ``delete all`` had dropped, set again before each run. The run at tt, pick and hold, took 5.3 minutes in the CI run of commit a33eb12, within 8. The seed runs' 5.1 to 5.6 minutes against 4 are listed as open, section 2.7.
    * - R3-8
      - The clock generator bench paired B's bottom-plate edge with the next Ss edge and loaded ss with 60 fF, and the sub-DAC comment gave its glitch as under 1%.
      - A false figure.
@@ -640,7 +640,7 @@ Seeds 3 and 7 are the two on which path A stays at code 64 while path B moves, a
 2.7 CPU time
 ------------
 
-The CI sign-off run of commit 7a192be took 68.2 minutes on 8 cores and 373 CPU minutes, against the 30 minutes and 200 CPU minutes of DR-16. The benches of the stage's configuration took 43.6 minutes of that, and the tests, the layout, the four planted faults and the core's own sign-off the rest. The faults (22 minutes) ran beside the runs of the datasheet's curves and of the model over the seeds on the same machine, which lengthened them. The run time of each bench, from its run folders in build/signoff, is given below.
+The CI sign-off run of commit a33eb12 (``bash .ci/run`` in a fresh clone with an empty HOME) took 25.9 minutes on 8 cores and 156.5 CPU minutes, and 92.1 minutes and 168.1 CPU minutes under ``taskset -c 0,1``, within the 30 minutes and 200 CPU minutes of DR-16. The benches of the stage's configuration took 18.3 minutes of the 8-core run and the planted faults 6.9 minutes. The run time of each bench in the 8-core run, from its run folders in build/signoff, is given below.
 
 .. list-table::
    :header-rows: 1
@@ -650,39 +650,39 @@ The CI sign-off run of commit 7a192be took 68.2 minutes on 8 cores and 373 CPU m
      - Minutes
    * - stage (four corners, eight seeds at tt)
      - 12
-     - 150.4
+     - 64.0
    * - agreement
      - 4
-     - 55.7
+     - 24.6
    * - model
      - 4
-     - 37.6
+     - 14.9
    * - decision
      - 3
-     - 30.7
-   * - stress
-     - 5
-     - 17.9
+     - 13.6
    * - comparator (20 seeds at four corners)
      - 80
-     - 16.2
+     - 6.7
+   * - stress
+     - 5
+     - 6.1
    * - settling
      - 4
-     - 12.6
+     - 4.8
    * - crossings
      - 1
-     - 7.0
+     - 3.2
    * - trim
      - 4
-     - 3.6
+     - 1.7
    * - flow (two threads)
      - 1
-     - 2.2
+     - 1.0
    * - startup, stability, noise, logic
      - 13
-     - 0.9
+     - 0.5
 
-The stage still dominates, and the model and agreement benches add 93 minutes, most of it their own stage runs: the model bench's parameter run of 8 levels a path, and the agreement bench's parameter run and its run of 16 other levels. At about 9.4 minutes for a model run and 13.9 for an agreement run they exceed the few CPU minutes that the plan gives them. Eight runs side by side take about 1.7 times as long each as one alone, so the run minutes stand above CPU time on an idle machine. The fourteen attempts on the stage are recorded in the stage bench notes, and the CI time is listed as open.
+The stage still dominates. A stage run takes 5.1 to 5.6 minutes, within the 8 minutes of a corner run but above the 4 minutes that the plan gives a seed run, because each seed repeats the whole pick and hold (listed as open). The model and agreement benches take 3.4 to 4.0 and 5.9 to 6.4 minutes a corner, most of it their own stage runs. The earlier run of commit 7a192be took 68.2 minutes and 373 CPU minutes, with other simulations running beside it, and each of its runs took about twice as long. The fourteen attempts on the stage are recorded in the stage bench notes.
 
 2.8 Sine at 9 MHz through the stage
 -----------------------------------
