@@ -640,7 +640,7 @@ Seeds 3 and 7 are the two on which path A stays at code 64 while path B moves, a
 2.7 CPU time
 ------------
 
-The CI sign-off run of commit a33eb12 (``bash .ci/run`` in a fresh clone with an empty HOME) took 25.9 minutes on 8 cores and 156.5 CPU minutes, and 92.1 minutes and 168.1 CPU minutes under ``taskset -c 0,1``, within the 30 minutes and 200 CPU minutes of DR-16. The benches of the stage's configuration took 18.3 minutes of the 8-core run and the planted faults 6.9 minutes. The run time of each bench in the 8-core run, from its run folders in build/signoff, is given below.
+The CI sign-off run of commit a33eb12 (``bash .ci/run`` in a fresh clone with an empty HOME) took 25.9 minutes on 8 cores and 156.5 CPU minutes, and 92.1 minutes and 168.1 CPU minutes under ``taskset -c 0,1``, within the 30 minutes and 200 CPU minutes of DR-16. The benches of the stage's configuration took 18.3 minutes of the 8-core run and the planted faults 6.9 minutes. A second 8-core run, of commit 5981065 with the same circuits and the same figures, took 33.1 minutes and 196.5 CPU minutes with every run about a quarter slower, so the 30 minutes are not held on every run, which is listed as open. The run time of each bench in the 8-core run, from its run folders in build/signoff, is given below.
 
 .. list-table::
    :header-rows: 1
@@ -682,7 +682,7 @@ The CI sign-off run of commit a33eb12 (``bash .ci/run`` in a fresh clone with an
      - 13
      - 0.5
 
-The stage still dominates. A stage run takes 5.1 to 5.6 minutes, within the 8 minutes of a corner run but above the 4 minutes that the plan gives a seed run, because each seed repeats the whole pick and hold (listed as open). The model and agreement benches take 3.4 to 4.0 and 5.9 to 6.4 minutes a corner, most of it their own stage runs. The earlier run of commit 7a192be took 68.2 minutes and 373 CPU minutes, with other simulations running beside it, and each of its runs took about twice as long. The fourteen attempts on the stage are recorded in the stage bench notes.
+The stage still dominates. A stage run takes 5.1 to 5.6 minutes in this run (up to 7.3 in the second), within the 8 minutes of a corner run but above the 4 minutes that the plan gives a seed run, because each seed repeats the whole pick and hold (listed as open). The model and agreement benches take 3.4 to 4.0 and 5.9 to 6.4 minutes a corner, most of it their own stage runs. The earlier run of commit 7a192be took 68.2 minutes and 373 CPU minutes, with other simulations running beside it, and each of its runs took about twice as long. The fourteen attempts on the stage are recorded in the stage bench notes.
 
 2.8 Sine at 9 MHz through the stage
 -----------------------------------

@@ -67,7 +67,7 @@ The time of each bench in the CI run of commit a33eb12 on 8 cores, from its run 
 | flow (two threads) | 1 | 1.0 |
 | startup, stability, noise, logic | 13 | 0.5 |
 
-`bash .ci/run` in a fresh clone of commit a33eb12 with an empty HOME took 25.9 minutes on 8 cores and 156.5 CPU minutes by `time` (user and system), and 92.1 minutes and 168.1 CPU minutes under `taskset -c 0,1`, within the budget of 30 minutes and 200 CPU minutes. The benches of `signoff/thurs.toml` took 18.3 minutes of the 8-core run and the four planted faults 6.9 minutes. The earlier run of commit 7a192be took 68.2 minutes and 373 CPU minutes, with other simulations running beside it.
+`bash .ci/run` in a fresh clone of commit a33eb12 with an empty HOME took 25.9 minutes on 8 cores and 156.5 CPU minutes by `time` (user and system), and 92.1 minutes and 168.1 CPU minutes under `taskset -c 0,1`, within the budget of 30 minutes and 200 CPU minutes. The benches of `signoff/thurs.toml` took 18.3 minutes of the 8-core run and the four planted faults 6.9 minutes. A second 8-core run, of commit 5981065 with the same circuits and the same figures, took 33.1 minutes and 196.5 CPU minutes with every run about a quarter slower, so the 30 minutes are not held on every run, which is listed as open. The earlier run of commit 7a192be took 68.2 minutes and 373 CPU minutes, with other simulations running beside it.
 
 ## 3. Use
 
