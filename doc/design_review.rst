@@ -154,7 +154,7 @@ The plan of the stage was reviewed before design work against the requirements a
      - ``tran 20p`` held ngspice's internal step at 20 ps.
      - Blocks the CI time.
      - TMAX of 1 ns, a save list, trap integration with a charge tolerance of 30 aC, and the pick's run continued as the hold where codes and conditions allow.
-     - Before and after runs in the stage bench notes (fourteen attempts). Holds of 8 levels a path at every corner, and the save list, which ``delete all`` had dropped, set again before each run. The run at tt, pick and hold, took 5.3 minutes in the CI run of commit a33eb12, within 8. The seed runs' 5.1 to 5.6 minutes against 4 are listed as open, section 2.7.
+     - Before and after runs in the stage bench notes (fourteen attempts). Holds of 8 levels a path at every corner, and the save list, which ``delete all`` had dropped, set again before each run. The corner runs now take less than 8 minutes. The seed runs take more than their 4 minutes and are listed as open, section 2.7.
    * - R3-8
      - The clock generator bench paired B's bottom-plate edge with the next Ss edge and loaded ss with 60 fF, and the sub-DAC comment gave its glitch as under 1%.
      - A false figure.

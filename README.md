@@ -51,23 +51,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The stage bench runs one ngspice process per corner and seed. It converts 8 levels on each path at 40 MS/s with trim code 64 at 1.2 V and 27 C, and picks each path's code with the trim procedure from the residues quantised by an ideal 9-bit back end, as a tester reads them. It then converts the same 8 levels on each path at the corner's supply and temperature with the picked codes. Each path's predecessors take both signs in a varied order, and both the procedure and the stage's own fit carry the previous residue and decision as terms of their own. The residue error is taken against 2 Vin - D VR with the decision that the stage itself made, after the path's offsets are removed, and is given in 10-bit LSB at the input (0.78 mV). A mismatch seed is judged on its gain mismatch after trim and on its untrimmed offset difference, from the run at codes 64.
 
-The time of each bench in the CI run of commit a33eb12 on 8 cores, from its run folders in `build/signoff` (`python3 -m thurs.runtimes`, printed after the sign-off), is given below. The runs are single-threaded except the flow's, and their wall time stands for CPU time within the machine's load.
-
-| Bench | Runs | Minutes |
-|---|---|---|
-| stage (4 corners and 8 seeds at tt) | 12 | 64.0 |
-| agreement | 4 | 24.6 |
-| model | 4 | 14.9 |
-| decision | 3 | 13.6 |
-| comparator (20 seeds at 4 corners) | 80 | 6.7 |
-| stress | 5 | 6.1 |
-| settling | 4 | 4.8 |
-| crossings | 1 | 3.2 |
-| trim | 4 | 1.7 |
-| flow (two threads) | 1 | 1.0 |
-| startup, stability, noise, logic | 13 | 0.5 |
-
-`bash .ci/run` in a fresh clone of commit a33eb12 with an empty HOME took 25.9 minutes on 8 cores and 156.5 CPU minutes by `time` (user and system), and 92.1 minutes and 168.1 CPU minutes under `taskset -c 0,1`, within the budget of 30 minutes and 200 CPU minutes. The benches of `signoff/thurs.toml` took 18.3 minutes of the 8-core run and the four planted faults 6.9 minutes. A second 8-core run, of commit 5981065 with the same circuits and the same figures, took 33.1 minutes and 196.5 CPU minutes with every run about a quarter slower, so the 30 minutes are not held on every run, which is listed as open. The earlier run of commit 7a192be took 68.2 minutes and 373 CPU minutes, with other simulations running beside it.
+The CI's wall and CPU time, on 8 and on 2 cores, and the run time of each bench (`python3 -m thurs.runtimes`, printed after the sign-off) are given in section 2.7 of the design review findings. The 30 minutes that CI aims at are not held on every run and are listed as open.
 
 ## 3. Use
 
